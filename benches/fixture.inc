@@ -1,0 +1,2 @@
+.include benches/supply.inc
+.include benches/dut.inc

@@ -1,0 +1,24 @@
+# output noise of the filter, 20 Hz to 3 kHz, with the kit's silent
+# resistor bodies and negative on-switch terms corrected
+lappend auto_path [file join [file dirname [info script]] .. tcl]
+package require noise
+
+set fh [open benches/fixture.inc r]
+set fixture [read $fh]
+close $fh
+append fixture "\nvin src srcb dc 0 ac 1\n"
+
+set result [noise::run [dict create \
+    dir $env(SIGNOFF_DIR) header $env(SIGNOFF_HEADER) netlist $env(SIGNOFF_NETLIST) \
+    temp $env(SIGNOFF_TEMP) cell yucladderfilter path xdut \
+    nodes {in out vmid test sel0 sel1 sel2 sel3 ftrim0 ftrim1 avdd 0 vddl} \
+    fixture $fixture input vin output out fstart 20 fstop 3000]]
+
+# largest terms first, for the log
+set ranked [lsort -real -decreasing -stride 2 -index 1 [dict get $result terms]]
+foreach {device power} [lrange $ranked 0 39] {
+    puts [format "term %-60s %.3g uVrms" $device [expr {1e6 * sqrt($power)}]]
+}
+puts [format "resistors corrected %d, switches replaced %d, their dropped terms %.3g V^2" \
+    [dict get $result resistors] [dict get $result switches] [dict get $result dropped]]
+puts [format "vn_uvrms = %.6g" [expr {1e6 * sqrt([dict get $result total])}]]

@@ -1,0 +1,184 @@
+TAA bench: transadmittance, saturation margin, follower current, output noise
+
+vsup avdd 0 {vdd}
+vcm cm 0 {vdd/2}
+vinp inp cm dc 0 ac 1
+vinn inn cm dc 0
+vout out cm dc 0
+ibias ib 0 100n
+xdut inp inn out ib avdd 0 taa
+
+* output current as a voltage, 1 V per uA, for .noise
+hout iout 0 vout 1e6
+
+* lone kit devices for the corner's Cs and resistor values
+xcs_ref cref 0 sky130_fd_pr__cap_mim_m3_1 w=109.5 l=109.5
+vcref cref 0 dc 0 ac 1
+xr140 r140 0 0 sky130_fd_pr__res_xhigh_po_0p35 l=140
+vr140 r140 0 1
+
+* thermal noise of the tapped resistors, which the kit leaves silent; each tap is a bench
+* resistor in parallel with a kit resistor and a vccs of -1/R across the same nets
+.param rsq = {2000/0.35}
+rt_pb avdd xdut.pb {rsq*612}
+gt_pb avdd xdut.pb avdd xdut.pb {-1/(rsq*612)}
+rt_ps1 avdd xdut.ps1 {rsq*245}
+gt_ps1 avdd xdut.ps1 avdd xdut.ps1 {-1/(rsq*245)}
+rt_ps2 avdd xdut.ps2 {rsq*245}
+gt_ps2 avdd xdut.ps2 avdd xdut.ps2 {-1/(rsq*245)}
+rt_d1 xdut.k1 0 {rsq*140}
+gt_d1 xdut.k1 0 xdut.k1 0 {-1/(rsq*140)}
+rt_k1 xdut.j1 0 {rsq*140}
+gt_k1 xdut.j1 0 xdut.j1 0 {-1/(rsq*140)}
+rt_d2 xdut.k2 0 {rsq*140}
+gt_d2 xdut.k2 0 xdut.k2 0 {-1/(rsq*140)}
+rt_k2 xdut.j2 0 {rsq*140}
+gt_k2 xdut.j2 0 xdut.j2 0 {-1/(rsq*140)}
+rt_k3 xdut.j3 0 {rsq*140}
+gt_k3 xdut.j3 0 xdut.j3 0 {-1/(rsq*140)}
+rt_u2 avdd xdut.q2 {rsq*280}
+gt_u2 avdd xdut.q2 avdd xdut.q2 {-1/(rsq*280)}
+rt_o2 avdd xdut.qo2 {rsq*280}
+gt_o2 avdd xdut.qo2 avdd xdut.qo2 {-1/(rsq*280)}
+rt_o1 xdut.jo1 0 {rsq*140}
+gt_o1 xdut.jo1 0 xdut.jo1 0 {-1/(rsq*140)}
+rt_pb1 avdd xdut.pb1 {rsq*612}
+gt_pb1 avdd xdut.pb1 avdd xdut.pb1 {-1/(rsq*612)}
+rt_nc xdut.nc 0 {rsq*962}
+gt_nc xdut.nc 0 xdut.nc 0 {-1/(rsq*962)}
+rt_nd xdut.nd 0 {rsq*962}
+gt_nd xdut.nd 0 xdut.nd 0 {-1/(rsq*962)}
+rt_pd avdd xdut.pd {rsq*1050}
+gt_pd avdd xdut.pd avdd xdut.pd {-1/(rsq*1050)}
+
+.control
+set num_threads=1
+option gmin=1e-15
+
+* operating point, checked for a false one in the resistors
+op
+let rdeg = 1/abs(i(vr140))
+let ifollow_na = v(xdut.k1)/rdeg*1e9
+let ifollow2_na = v(xdut.k2)/rdeg*1e9
+let itaa_ua = -i(vsup)*1e6
+let x1 = v(xdut.x1)
+print ifollow_na ifollow2_na itaa_ua
+let gm_n = @m.xdut.xn1.msky130_fd_pr__nfet_g5v0d10v5[gm]
+let gm_p = @m.xdut.xp1.msky130_fd_pr__pfet_g5v0d10v5[gm]
+let residual_kohm = (1/gm_p - 1/gm_n)*1e-3
+print gm_n gm_p residual_kohm
+if (x1 > v(avdd)) | (x1 < 0) | (ifollow_na < 50) | (ifollow_na > 1000)
+  echo error: operating point out of range
+  quit 1
+end
+set k1op = $&v(xdut.k1)
+let gd1 = -1/(2000/0.35*140)
+set gd1 = $&gd1
+
+* the noise taps must load nothing while they are balanced, and must reach the net that they name
+alter @gt_d1[gain] = 0
+op
+let tap_shift_mv = (v(xdut.k1) - $k1op)*1e3
+set shift = $&tap_shift_mv
+alter @gt_d1[gain] = $gd1
+op
+let tap_null_uv = (v(xdut.k1) - $k1op)*1e6
+let tap_shift_mv = $shift
+print tap_shift_mv tap_null_uv
+if (abs(tap_shift_mv) < 10) | (abs(tap_null_uv) > 10)
+  echo error: noise tap does not connect as intended
+  quit 1
+end
+
+* saturation margin over the input range, inputs and output at either end together and apart
+set margin = 10
+set worst = none
+foreach case 1 2 3 4
+  if $case = 1
+    alter vinp dc = -0.4
+    alter vinn dc = -0.4
+    alter vout dc = -0.4
+  end
+  if $case = 2
+    alter vinp dc = 0.4
+    alter vinn dc = 0.4
+    alter vout dc = 0.4
+  end
+  if $case = 3
+    alter vinp dc = -0.4
+    alter vinn dc = 0.4
+    alter vout dc = 0.4
+  end
+  if $case = 4
+    alter vinp dc = 0.4
+    alter vinn dc = -0.4
+    alter vout dc = -0.4
+  end
+  op
+  foreach dev pb ps1 ps2 pc1 pc2 p1 p2 u2 o2 oc2 pb1 pd
+    set pdev = m.xdut.x{$dev}.msky130_fd_pr__pfet_g5v0d10v5
+    let m = abs(@{$pdev}[vds]) - abs(@{$pdev}[vdsat])
+    if m < $margin
+      set margin = $&m
+      set worst = $dev
+    end
+  end
+  foreach dev n1 n2 d1 k1 d2 k2 k3 o1 oc1 nc nd
+    set ndev = m.xdut.x{$dev}.msky130_fd_pr__nfet_g5v0d10v5
+    let m = @{$ndev}[vds] - abs(@{$ndev}[vdsat])
+    if m < $margin
+      set margin = $&m
+      set worst = $dev
+    end
+  end
+  echo case $case margin $margin worst $worst
+end
+let sat_margin_mv = $margin*1e3
+print sat_margin_mv
+if $margin = 10
+  echo error: no saturation margin was read
+  quit 1
+end
+alter vinp dc = 0
+alter vinn dc = 0
+alter vout dc = 0
+
+* transadmittance at 3 kHz against 2 s Cs of the lone capacitor
+ac lin 1 3k 3k
+let ym = i(vout)
+let ycs = i(vcref)
+let ym_err_pct = (abs(ym)/(2*abs(ycs)) - 1)*100
+let ym_phase_mrad = (cph(ym) - pi/2)*1e3
+let cs_pf = abs(ycs)/(2*pi*3e3)*1e12
+print ym_err_pct ym_phase_mrad cs_pf
+
+* transadmittance from 1 kHz to 100 MHz, as a ratio to 2 s Cs
+ac dec 10 1k 100meg
+let ratio = -i(vout)/(2*i(vcref))
+let mag = abs(ratio)
+let ph = cph(ratio)*180/pi
+let ymag = abs(i(vout))*1e6
+meas ac ym_peak_ratio max mag
+meas ac ym_30k_deg find ph at=30k
+meas ac ym_300k_deg find ph at=300k
+meas ac ym_1meg_deg find ph at=1meg
+meas ac ym_3meg_deg find ph at=3meg
+meas ac ym_10meg_deg find ph at=10meg
+meas ac ym_1meg_us find ymag at=1meg
+meas ac ym_10meg_us find ymag at=10meg
+meas ac ym_100meg_us find ymag at=100meg
+
+* input capacitance, which must stay positive where the FDNR loops have gain
+let cin = imag(-i(vinp))/(2*pi*frequency)*1e15
+meas ac cin_3k_ff find cin at=3k
+meas ac cin_min_ff min cin
+
+* output current noise at 100 Hz and 1 kHz, the tapped resistors included
+noise v(iout) vinp dec 1 100 1k
+setplot previous
+let in_a = onoise_spectrum*1e-6
+let in_100_pa = in_a[0]*1e12
+let in_1k_pa = in_a[1]*1e12
+print in_100_pa in_1k_pa
+.endc
+.end

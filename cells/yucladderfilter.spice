@@ -1,0 +1,58 @@
+.subckt yucladderfilter in out vmid test sel0 sel1 sel2 sel3 ftrim0 ftrim1 avdd avss vddl
+* trim code from the 1.8 V side
+xlt0 ftrim0 t0 t0b vddl avdd avss lshift
+xlt1 ftrim1 t1 t1b vddl avdd avss lshift
+
+* source termination: C0 in parallel with RA
+xci1 in na sky130_fd_pr__cap_mim_m3_1 w=67.08 l=67.08
+xci2 in na sky130_fd_pr__cap_mim_m3_1 w=67.08 l=67.08
+xci3 in na sky130_fd_pr__cap_mim_m3_1 w=67.08 l=67.08
+xci4 in na sky130_fd_pr__cap_mim_m3_1 w=67.08 l=67.08
+xra in na t0 t0b t1 t1b avdd avss rtrim r=29.47e6 rsw=0.95e3
+
+* series arms
+xrl1 na n1 t0 t0b t1 t1b avdd avss rtrim r=1.677e6 rsw=0.95e3
+xrl3 n1 n3 t0 t0b t1 t1b avdd avss rtrim r=2.535e6 rsw=0.95e3
+xrl5 n3 n5 t0 t0b t1 t1b avdd avss rtrim r=2.292e6 rsw=0.95e3
+xrl7 n5 n7 t0 t0b t1 t1b avdd avss rtrim r=2.082e6 rsw=0.95e3
+
+* shunt arms, each also carries its ladder switch in the mux
+xrl2 n1 r2 t0 t0b t1 t1b avdd avss rtrim r=107.0e3 rsw=1.9e3
+xrl4 n3 r4 t0 t0b t1 t1b avdd avss rtrim r=307.7e3 rsw=1.9e3
+xrl6 n5 r6 t0 t0b t1 t1b avdd avss rtrim r=204.4e3 rsw=1.9e3
+
+* test multiplexer: ladder switches, Rtest, Rbleed
+xmux test vmid r2 d2 r4 d4 r6 d6 n7 d8 sel0 sel1 sel2 sel3 vddl avdd avss testmux
+
+* fdnrs, sense and drive joined here
+xf2 d2 d2 vmid vrf ib0 ib1 t0 t0b t1 t1b avdd avss fdnr2
+xf4 d4 d4 vmid vrf ib2 ib3 t0 t0b t1 t1b avdd avss fdnr4
+xf6 d6 d6 vmid vrf ib4 ib5 t0 t0b t1 t1b avdd avss fdnr6
+xf8 d8 d8 vmid vrf ib6 ib7 t0 t0b t1 t1b avdd avss fdnr8
+
+* load termination: C0 in parallel with RB
+xco1 n7 vmid sky130_fd_pr__cap_mim_m3_1 w=67.08 l=67.08
+xco2 n7 vmid sky130_fd_pr__cap_mim_m3_1 w=67.08 l=67.08
+xco3 n7 vmid sky130_fd_pr__cap_mim_m3_1 w=67.08 l=67.08
+xco4 n7 vmid sky130_fd_pr__cap_mim_m3_1 w=67.08 l=67.08
+xrb n7 vmid t0 t0b t1 t1b avdd avss rtrim r=38.06e6 rsw=0.95e3
+
+* output buffer, mid-supply, reference
+xbuf n7 out out ib8 avdd avss opamp
+xmid vmid vrf ib9 ib10 avdd avss vmid
+xbias ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 avdd avss bias
+
+* estimated wire loads
+cw_na na avss 30f
+cw_n1 n1 avss 30f
+cw_n3 n3 avss 30f
+cw_n5 n5 avss 30f
+cw_n7 n7 avss 50f
+cw_d2 d2 avss 30f
+cw_d4 d4 avss 30f
+cw_d6 d6 avss 30f
+cw_d8 d8 avss 30f
+cw_vmid vmid avss 300f
+cw_vrf vrf avss 300f
+cw_trim t0 avss 200f
+.ends yucladderfilter

@@ -1,0 +1,108 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete
+cases through it by hand and reported faults with their failing cases. The table keeps each finding,
+its severity, the fix taken and the bench or run that covers it. Cases R1 to R11 came from the first
+review and were fixed in the plan before any circuit was drawn. Cases S1 to S4 came from a second
+reading of the plan and were checked against the first transistor netlist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Below 1 kHz the second TAA's output carries the full noise of about eight mirror and bias
+       devices, and the 5 V NMOS flicker corner is near 2 kHz, giving 400 to 600 uVrms at out
+     - blocks noise
+     - Degenerated mirrors (0.3 to 0.4 V of res_xhigh_po), PMOS on the output path, C0 = 36 pF,
+       0.25 pA/rtHz per FDNR node
+     - noise row at every corner; the taa bench prints its output current noise at 100 Hz and 1 kHz
+   * - R2
+     - RA = 15 Z lifts the passband 0.40 dB, and FDNR loss from the VD node capacitance or slow
+       mirror poles takes ripple past 1.0 dB
+     - blocks ripple, ideal_match
+     - RA = 20 Z, Cs = 24 pF, VD node under 0.1 pF with RF drawn 0.35 um wide, trim segments at the
+       vrf end of RF, mirror poles above 2 MHz
+     - ripple, ripple_mismatch and ideal_match rows; the fdnr bench prints Q at 3 kHz
+   * - R3
+     - At slow, 3.15 V, -40 C with a TAA input at 1.03 V the input follower's source sits below
+       a cascode sink's compliance
+     - blocks thd at slow
+     - Single sinks under the input followers, simple degenerated diode inputs, cascodes on the
+       output side only, input range mid-supply plus and minus 0.40 V
+     - thd at slow; the taa bench prints the smallest saturation margin
+   * - R4
+     - A plain beta multiplier falls to 0.54 to 0.68 of its typical current at slow, -40 C, while Cs
+       still carries 146 nA at the band edge
+     - degrades margin
+     - PTAT plus Vgs/R bias, followers at 0.22 uA or more at slow, -40 C
+     - bias bench at slow; the taa bench prints the follower bias
+   * - R5
+     - In test mode the FDNR node's only DC path is Rtest and the tester, so a 1 nA offset moves it
+       1 V with a 1 Gohm tester
+     - blocks test mode
+     - Rbleed = 10 Mohm from the test pin to vmid
+     - testmode rows with the tester as a 1 Gohm sine current source
+   * - R6
+     - The level shifter's hardest case (ss, -40 C, avdd 3.6 V, vddl 1.62 V) is in no locked corner
+     - degrades margin
+     - Level shifter sized with margin at that crossing
+     - crossing run outside CI, recorded in doc/verification.md
+   * - R7
+     - On-switch nfets give negative thermal noise and res_xhigh_po bodies are silent, so .noise
+       reads low or NaN
+     - blocks noise
+     - The noise bench adds a noisy twin and a noiseless -1/R for every resistor body, replaces each
+       on-switch nfet term by 4kT gds, and fails on any other negative or NaN term
+     - tests/noise.test, with one resistor behind one switch at every corner
+   * - R8
+     - Every ladder ground is vmid, so out follows vmid in the stopband
+     - blocks stopband at slow
+     - 60 pF on vmid, and the RF return currents moved to vrf (S3)
+     - stopband rows, vmid_pm row
+   * - R9
+     - A 32.768 kHz sequencer clock gives over 5,000 edges in the 80 ms sequence transient
+     - blocks the CI time aim
+     - 1.024 kHz tick with a 20-tick dwell
+     - bench CPU times in doc/verification.md
+   * - R10
+     - The locked stability row read a bench that the plan does not have
+     - blocks a locked row
+     - The row is vmid_pm on vmid.pm_deg
+     - signoff run reads it
+   * - R11
+     - A TAA sized to a failing noise budget would be drawn while its mirrors still change
+     - degrades schedule
+     - The first netlist shows noise, ripple and ideal_match at typical, or records its attempts
+     - README results table, doc/failures.md
+   * - S1
+     - At 0.25 uA two plain 7 uS followers stand in series with Cs, so Ym has a pole near 23 kHz:
+       130 mrad per TAA at 3 kHz and a droop of about 12 dB at the band edge
+     - blocks ripple
+     - Each input follower's sink copies its own side's PMOS follower current, so the two gate-source
+       resistances cancel to first order
+     - the taa bench prints Ym's phase at 3 kHz; the fdnr bench prints Q at 3 kHz
+   * - S2
+     - Each FDNR's loop closes through the ladder with a gain that rises as the square of frequency,
+       so mirror poles at megahertz make it oscillate where no small-signal row looks
+     - blocks every transient row
+     - Open: see doc/failures.md for the attempts
+     - the loop bench (phase margin of each FDNR in the ladder and in the test connection, and the
+       ring of each FDNR node in a transient)
+   * - S3
+     - RF's return currents through a 500 ohm vmid leave the stopband near 54 dB at 5.6 kHz
+     - blocks stopband
+     - Every RF and the second TAA's reference input return to vrf, a separate follower, so vmid
+       carries no RF current; vrf's error is common-mode for the second TAA
+     - stopband rows; the vmid bench prints both outputs' impedance
+   * - S4
+     - One drawn FDNR cell would give all four FDNRs one RF
+     - blocks the extracted ladder
+     - Four cells fdnr2 to fdnr8, one for each RF; only the one that is drawn takes a layout key
+     - the layout key in signoff/ladder.toml, once drawn

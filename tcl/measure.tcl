@@ -1,0 +1,243 @@
+# measurements on waveforms written by the benches (wrdata columns)
+package provide measure 1.0
+
+namespace eval measure {
+    namespace export *
+}
+
+# read a wrdata file: rows of numbers, every row the same width
+proc measure::read_table {path {mincols 2}} {
+    if {![file readable $path]} {
+        error "measure: no data file $path"
+    }
+    set rows {}
+    set width -1
+    set fh [open $path r]
+    set lineno 0
+    while {[gets $fh line] >= 0} {
+        incr lineno
+        set line [string trim $line]
+        if {$line eq ""} continue
+        set row {}
+        foreach field [regexp -all -inline {\S+} $line] {
+            if {![string is double -strict $field] || [string match -nocase *nan* $field] || [string match -nocase *inf* $field]} {
+                close $fh
+                error "measure: $path line $lineno: not a number: $field"
+            }
+            lappend row [expr {double($field)}]
+        }
+        if {$width < 0} {
+            set width [llength $row]
+        } elseif {[llength $row] != $width} {
+            close $fh
+            error "measure: $path line $lineno: [llength $row] columns, expected $width"
+        }
+        lappend rows $row
+    }
+    close $fh
+    if {$width < $mincols} {
+        error "measure: $path has [expr {max($width,0)}] columns, expected at least $mincols"
+    }
+    if {[llength $rows] < 2} {
+        error "measure: $path has [llength $rows] rows"
+    }
+    return $rows
+}
+
+proc measure::column {rows index} {
+    set values {}
+    foreach row $rows {
+        lappend values [lindex $row $index]
+    }
+    return $values
+}
+
+# gain in dB at frequency f, linear in log f between points
+proc measure::at_freq {freqs gains f} {
+    set n [llength $freqs]
+    if {$f < [lindex $freqs 0] || $f > [lindex $freqs end]} {
+        error "measure: $f Hz outside the sweep"
+    }
+    for {set i 1} {$i < $n} {incr i} {
+        set f1 [lindex $freqs $i]
+        if {$f1 >= $f} {
+            set f0 [lindex $freqs [expr {$i - 1}]]
+            set g0 [lindex $gains [expr {$i - 1}]]
+            set g1 [lindex $gains $i]
+            if {$f1 == $f0} { return $g1 }
+            set t [expr {log($f / $f0) / log($f1 / $f0)}]
+            return [expr {$g0 + $t * ($g1 - $g0)}]
+        }
+    }
+    return [lindex $gains end]
+}
+
+# first frequency above fstart where the gain falls to level
+proc measure::falls_to {freqs gains level fstart} {
+    set n [llength $freqs]
+    for {set i 1} {$i < $n} {incr i} {
+        set f0 [lindex $freqs [expr {$i - 1}]]
+        set f1 [lindex $freqs $i]
+        if {$f1 <= $fstart} continue
+        set g0 [lindex $gains [expr {$i - 1}]]
+        set g1 [lindex $gains $i]
+        if {$g0 >= $level && $g1 < $level} {
+            set t [expr {($g0 - $level) / ($g0 - $g1)}]
+            return [expr {$f0 * pow($f1 / $f0, $t)}]
+        }
+    }
+    error "measure: the gain never falls to $level dB above $fstart Hz"
+}
+
+# extreme of the gain over [flo, fhi], band edges included
+proc measure::band_extreme {freqs gains flo fhi which} {
+    set values [list [at_freq $freqs $gains $flo] [at_freq $freqs $gains $fhi]]
+    foreach f $freqs g $gains {
+        if {$f > $flo && $f < $fhi} {
+            lappend values $g
+        }
+    }
+    return [tcl::mathfunc::$which {*}$values]
+}
+
+# passband and stopband figures of one response against a reference
+# response; gains in dB, the 1 kHz gain is the passband gain
+proc measure::ac_figures {freqs gains ref_gains} {
+    if {[lindex $freqs 0] > 20 || [lindex $freqs end] < 1e6} {
+        error "measure: the sweep must cover 20 Hz to 1 MHz"
+    }
+    set pass [at_freq $freqs $gains 1000.0]
+    set f3db [falls_to $freqs $gains [expr {$pass - 3.0}] 1000.0]
+    set edge [expr {0.9 * $f3db}]
+    set ripple [expr {[band_extreme $freqs $gains 20.0 $edge max] - [band_extreme $freqs $gains 20.0 $edge min]}]
+    set stop [expr {$pass - [band_extreme $freqs $gains [expr {1.8 * $f3db}] 1e6 max]}]
+
+    set ref_pass [at_freq $freqs $ref_gains 1000.0]
+    set ref_edge [expr {0.9 * [falls_to $freqs $ref_gains [expr {$ref_pass - 3.0}] 1000.0]}]
+    set dev 0.0
+    foreach f $freqs g $gains r $ref_gains {
+        if {$f >= 20.0 && $f <= $ref_edge} {
+            set dev [expr {max($dev, abs($g - $r))}]
+        }
+    }
+    return [dict create ripple_db $ripple f3db_hz $f3db stop_db $stop ideal_dev_db $dev pass_db $pass]
+}
+
+# amplitude and phase of harmonic k of a uniformly sampled record
+# holding a whole number of periods of f0
+proc measure::harmonic {times values f0 k} {
+    set pi 3.14159265358979
+    set n [llength $values]
+    set re 0.0
+    set im 0.0
+    foreach t $times v $values {
+        set arg [expr {2.0 * $pi * $k * $f0 * $t}]
+        set re [expr {$re + $v * cos($arg)}]
+        set im [expr {$im + $v * sin($arg)}]
+    }
+    return [expr {2.0 * hypot($re, $im) / $n}]
+}
+
+proc measure::mean {values} {
+    set sum 0.0
+    foreach v $values { set sum [expr {$sum + $v}] }
+    return [expr {$sum / [llength $values]}]
+}
+
+# thd in % of harmonics 2 to kmax; the record must be uniform
+proc measure::thd {times values f0 {kmax 10}} {
+    set n [llength $times]
+    if {$n < 8 * $kmax} {
+        error "measure: $n samples are too few for harmonic $kmax"
+    }
+    set dt [expr {([lindex $times end] - [lindex $times 0]) / ($n - 1)}]
+    for {set i 1} {$i < $n} {incr i} {
+        set step [expr {[lindex $times $i] - [lindex $times [expr {$i - 1}]]}]
+        if {abs($step - $dt) > 1e-3 * $dt} {
+            error "measure: samples are not uniform at row $i"
+        }
+    }
+    set periods [expr {$n * $dt * $f0}]
+    if {abs($periods - round($periods)) > 1e-3 || round($periods) < 1} {
+        error "measure: the record holds $periods periods, not a whole number"
+    }
+    set fund [harmonic $times $values $f0 1]
+    if {$fund <= 0.0} {
+        error "measure: no fundamental"
+    }
+    set sum 0.0
+    for {set k 2} {$k <= $kmax} {incr k} {
+        set a [harmonic $times $values $f0 $k]
+        set sum [expr {$sum + $a * $a}]
+    }
+    return [expr {100.0 * sqrt($sum) / $fund}]
+}
+
+# every "name = value" line of an ngspice log, names in lower case
+proc measure::read_prints {path} {
+    if {![file readable $path]} {
+        error "measure: no log $path"
+    }
+    set fh [open $path r]
+    set values [dict create]
+    while {[gets $fh line] >= 0} {
+        if {[regexp {^\s*(\S+)\s+=\s+(\S+)\s*$} $line -> name value]} {
+            dict set values [string tolower $name] $value
+        }
+    }
+    close $fh
+    return $values
+}
+
+proc measure::printed {prints name} {
+    if {![dict exists $prints $name]} {
+        error "measure: $name was not printed"
+    }
+    set text [dict get $prints $name]
+    if {![string is double -strict $text] || [string match -nocase *nan* $text] || [string match -nocase *inf* $text]} {
+        error "measure: $name = $text is not a number"
+    }
+    return [expr {double($text)}]
+}
+
+# frequency of the deepest null, refined by a parabola through the three
+# points around it; a null on the sweep's edge is no null
+proc measure::null_frequency {freqs mags} {
+    set n [llength $mags]
+    set best 0
+    for {set i 1} {$i < $n} {incr i} {
+        if {[lindex $mags $i] < [lindex $mags $best]} {
+            set best $i
+        }
+    }
+    if {$best == 0 || $best == $n - 1} {
+        error "measure: the null lies on the edge of the sweep"
+    }
+    set f0 [lindex $freqs [expr {$best - 1}]]
+    set f1 [lindex $freqs $best]
+    set f2 [lindex $freqs [expr {$best + 1}]]
+    set y0 [lindex $mags [expr {$best - 1}]]
+    set y1 [lindex $mags $best]
+    set y2 [lindex $mags [expr {$best + 1}]]
+    set denominator [expr {($f0 - $f1) * ($f0 - $f2) * ($f1 - $f2)}]
+    set a [expr {($f2 * ($y1 - $y0) + $f1 * ($y0 - $y2) + $f0 * ($y2 - $y1)) / $denominator}]
+    set b [expr {($f2 * $f2 * ($y0 - $y1) + $f1 * $f1 * ($y2 - $y0) + $f0 * $f0 * ($y1 - $y2)) / $denominator}]
+    if {$a <= 0} {
+        return $f1
+    }
+    return [expr {-$b / (2.0 * $a)}]
+}
+
+# the value of largest magnitude, sign kept
+proc measure::worst {values} {
+    if {[llength $values] == 0} {
+        error "measure: no values"
+    }
+    set worst [lindex $values 0]
+    foreach v $values {
+        if {abs($v) > abs($worst)} {
+            set worst $v
+        }
+    }
+    return $worst
+}

@@ -1,0 +1,133 @@
+package require tcltest
+namespace import ::tcltest::*
+set root [file normalize [file join [file dirname [info script]] ..]]
+lappend auto_path [file join $root tcl]
+package require measure
+
+proc case {name} { file join $::root tests cases $name }
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+proc ac_of {name} {
+    set rows [measure::read_table [case $name] 4]
+    measure::ac_figures [measure::column $rows 0] [measure::column $rows 1] [measure::column $rows 3]
+}
+
+test ac-f3db {f-3dB of the known response} -body {
+    near [dict get [ac_of ac_known.dat] f3db_hz] [expr {2000.0 * pow(2.0, 0.3)}] 0.01
+} -result 1
+
+test ac-ripple {ripple over 20 Hz to 0.9 f-3dB, bump against band edge} -body {
+    near [dict get [ac_of ac_known.dat] ripple_db] [expr {0.6 + 10.0 * (0.3 + log(0.9) / log(2.0))}] 1e-4
+} -result 1
+
+test ac-stop {stopband picks the rebound, not the band edge} -body {
+    near [dict get [ac_of ac_known.dat] stop_db] 5.0 1e-6
+} -result 1
+
+test ac-deviation-above {reference above the response} -body {
+    near [dict get [ac_of ac_known.dat] ideal_dev_db] 0.35 1e-6
+} -result 1
+
+test ac-deviation-below {reference below the response, same size} -body {
+    near [dict get [ac_of ac_known_low.dat] ideal_dev_db] 0.35 1e-6
+} -result 1
+
+test ac-garbled {a field that is no number fails} -body {
+    measure::read_table [case ac_garbled.dat] 4
+} -returnCodes error -match glob -result {*not a number: abc}
+
+test ac-ragged {a short row fails} -body {
+    measure::read_table [case ac_ragged.dat] 4
+} -returnCodes error -match glob -result {*3 columns, expected 4}
+
+test ac-nan {nan fails} -body {
+    measure::read_table [case ac_nan.dat] 4
+} -returnCodes error -match glob -result {*not a number: nan}
+
+test ac-missing {a missing file fails} -body {
+    measure::read_table [case no_such.dat] 4
+} -returnCodes error -match glob -result {measure: no data file*}
+
+test ac-short-sweep {a sweep that stops short of 1 MHz fails} -body {
+    measure::ac_figures {10 100 1000 1e4} {0 0 0 -10} {0 0 0 -10}
+} -returnCodes error -match glob -result {*20 Hz to 1 MHz}
+
+test ac-no-corner {a response that never falls 3 dB fails} -body {
+    measure::ac_figures {10 1000 1e4 1.2e6} {0 0 -1 -2} {0 0 -1 -2}
+} -returnCodes error -match glob -result {*never falls*}
+
+# the thd record, windowed as the bench does
+proc thd_window {name} {
+    set rows [measure::read_table [case $name] 6]
+    set window [lrange $rows 0 end-1]
+    list [measure::column $window 0] [measure::column $window 1] [measure::column $window 3] [measure::column $window 5]
+}
+
+test thd-known {second and third harmonic give 1.118 %} -body {
+    lassign [thd_window thd_known.dat] t out
+    near [measure::thd $t $out 1000.0] [expr {100.0 * hypot(0.0005, 0.001) / 0.1}] 1e-3
+} -result 1
+
+test thd-gain {fundamental ratio gives -6.02 dB} -body {
+    lassign [thd_window thd_known.dat] t out in
+    near [expr {20.0 * log10([measure::harmonic $t $out 1000.0 1] / [measure::harmonic $t $in 1000.0 1])}] -6.0206 1e-3
+} -result 1
+
+test thd-offset {mean over whole periods gives the 3 mV offset} -body {
+    lassign [thd_window thd_known.dat] t out in mid
+    near [expr {1e3 * ([measure::mean $out] - [measure::mean $mid])}] 3.0 1e-3
+} -result 1
+
+test thd-partial {a record with a partial period fails} -body {
+    lassign [thd_window thd_known.dat] t out
+    measure::thd [lrange $t 0 end-30] [lrange $out 0 end-30] 1000.0
+} -returnCodes error -match glob -result {*not a whole number}
+
+test thd-uneven {uneven samples fail} -body {
+    lassign [thd_window thd_known.dat] t out
+    lset t 10 [expr {[lindex $t 10] + 3e-6}]
+    measure::thd $t $out 1000.0
+} -returnCodes error -match glob -result {*not uniform*}
+
+# a series-resonant null at 3040.3 Hz on a 1.2 Hz grid
+proc null_sweep {f0} {
+    set freqs {}
+    set mags {}
+    for {set i 0} {$i < 4000} {incr i} {
+        set f [expr {1200.0 + 1.2 * $i}]
+        lappend freqs $f
+        lappend mags [expr {hypot(1e6 * (1.0 - pow($f0 / $f, 2)), 2e3)}]
+    }
+    list $freqs $mags
+}
+
+test null-known {null of a series resonance} -body {
+    lassign [null_sweep 3040.3] freqs mags
+    near [measure::null_frequency $freqs $mags] 3040.3 0.3
+} -result 1
+
+test null-edge {a null past the sweep fails} -body {
+    lassign [null_sweep 7000.0] freqs mags
+    measure::null_frequency $freqs $mags
+} -returnCodes error -match glob -result {*edge of the sweep*}
+
+test worst-orders {the largest magnitude wins in either order, sign kept} -body {
+    list [measure::worst {-12.0 5.0}] [measure::worst {5.0 -12.0}] [measure::worst {3.0 -1.0 2.0}]
+} -result {-12.0 -12.0 3.0}
+
+test worst-empty {no values fail} -body {
+    measure::worst {}
+} -returnCodes error -result {measure: no values}
+
+test prints-garbled {a printed value that is no number fails} -body {
+    set path [makeFile "cs_pf = 2x.5\n" garbled.log]
+    measure::printed [measure::read_prints $path] cs_pf
+} -returnCodes error -match glob -result {*not a number}
+
+test prints-missing {a figure that was not printed fails} -body {
+    set path [makeFile "cs_pf = 24.0\n" short.log]
+    measure::printed [measure::read_prints $path] rtest_ohm
+} -returnCodes error -result {measure: rtest_ohm was not printed}
+
+cleanupTests
