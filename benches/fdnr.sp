@@ -33,18 +33,7 @@ ib8b b8b 0 100n
 * lone kit instances for the corner's Cs and RF at code 1
 xcs_ref cref 0 sky130_fd_pr__cap_mim_m3_1 w=109.5 l=109.5
 vcref cref 0 dc 0 ac 1
-xr2a ra2 rb2 0 sky130_fd_pr__res_xhigh_po_0p35 l=182.70
-xr2b rb2 0 0 sky130_fd_pr__res_xhigh_po_0p35 l=24.82
-vr2 ra2 0 1
-xr4a ra4 rb4 0 sky130_fd_pr__res_xhigh_po_0p35 l=191.78
-xr4b rb4 0 0 sky130_fd_pr__res_xhigh_po_0p35 l=26.06
-vr4 ra4 0 1
-xr6a ra6 rb6 0 sky130_fd_pr__res_xhigh_po_0p35 l=214.57
-xr6b rb6 0 0 sky130_fd_pr__res_xhigh_po_0p35 l=29.17
-vr6 ra6 0 1
-xr8a ra8 rb8 0 sky130_fd_pr__res_xhigh_po_0p35 l=154.05
-xr8b rb8 0 0 sky130_fd_pr__res_xhigh_po_0p35 l=20.92
-vr8 ra8 0 1
+.include benches/rf_lone.inc
 
 .control
 set num_threads=1
@@ -61,10 +50,10 @@ foreach n 2 4 6 8
     quit 1
   end
 end
-let rf2 = 1/abs(i(vr2))
-let rf4 = 1/abs(i(vr4))
-let rf6 = 1/abs(i(vr6))
-let rf8 = 1/abs(i(vr8))
+let rf2 = 0.1/abs(i(vrf2))
+let rf4 = 0.1/abs(i(vrf4))
+let rf6 = 0.1/abs(i(vrf6))
+let rf8 = 0.1/abs(i(vrf8))
 set rf2 = $&rf2
 set rf4 = $&rf4
 set rf6 = $&rf6

@@ -5,18 +5,19 @@ vmid vmid 0 {vdd/2}
 vrf vrf 0 {vdd/2}
 vin in vmid dc 0 pwl(0 0 1u 0 1.01u 2m)
 
-* ladder around the four FDNR cells, switch-like bench resistors in each branch and to its test path
+* ladder around the four FDNR cells at the plan's values (the kit's 0p35 body, 7376 ohm/um),
+* with switch-like bench resistors in each branch and to its test path
 xc0a in j1 sky130_fd_pr__cap_mim_m3_1 w=134.16 l=134.16
-xra in j1 0 sky130_fd_pr__res_xhigh_po_0p35 l=5157
-xrl1 j1 j2 0 sky130_fd_pr__res_xhigh_po_0p35 l=293.4
-xrl2 j2 b2 0 sky130_fd_pr__res_xhigh_po_0p35 l=18.62
-xrl3 j2 j4 0 sky130_fd_pr__res_xhigh_po_0p35 l=443.5
-xrl4 j4 b4 0 sky130_fd_pr__res_xhigh_po_0p35 l=53.74
-xrl5 j4 j6 0 sky130_fd_pr__res_xhigh_po_0p35 l=401.0
-xrl6 j6 b6 0 sky130_fd_pr__res_xhigh_po_0p35 l=35.67
-xrl7 j6 out 0 sky130_fd_pr__res_xhigh_po_0p35 l=364.2
+xra in j1 0 sky130_fd_pr__res_xhigh_po_0p35 l=3995.42
+xrl1 j1 j2 0 sky130_fd_pr__res_xhigh_po_0p35 l=227.39
+xrl2 j2 b2 0 sky130_fd_pr__res_xhigh_po_0p35 l=14.54
+xrl3 j2 j4 0 sky130_fd_pr__res_xhigh_po_0p35 l=343.71
+xrl4 j4 b4 0 sky130_fd_pr__res_xhigh_po_0p35 l=41.75
+xrl5 j4 j6 0 sky130_fd_pr__res_xhigh_po_0p35 l=310.77
+xrl6 j6 b6 0 sky130_fd_pr__res_xhigh_po_0p35 l=27.74
+xrl7 j6 out 0 sky130_fd_pr__res_xhigh_po_0p35 l=282.30
 xc0b out vmid sky130_fd_pr__cap_mim_m3_1 w=134.16 l=134.16
-xrb out vmid 0 sky130_fd_pr__res_xhigh_po_0p35 l=6660
+xrb out vmid 0 sky130_fd_pr__res_xhigh_po_0p35 l=5160.01
 rn2 b2 d2 1
 rn4 b4 d4 1
 rn6 b6 d6 1
@@ -60,14 +61,23 @@ xb8 s8 d8 vmid rep avdd 0 brk
 * Rbleed to vmid, and a current-source tester, which adds nothing at ac
 .subckt tpath d vmid avss
 rsw d m 1e15
-xrtest m tp avss sky130_fd_pr__res_xhigh_po_0p35 l=175
+xrtest m tp avss sky130_fd_pr__res_xhigh_po_0p35 l=135.6
 ctp tp avss 10p
-xrbleed tp vmid avss sky130_fd_pr__res_xhigh_po_0p35 l=1750
+xrbleed tp vmid avss sky130_fd_pr__res_xhigh_po_0p35 l=1355.8
 .ends tpath
 xt2 d2 vmid 0 tpath
 xt4 d4 vmid 0 tpath
 xt6 d6 vmid 0 tpath
 xt8 d8 vmid 0 tpath
+
+* the TAA has a second operating point with its followers off (both Cs plates at avdd), which
+* the operating point finds at fast; the start-up bench shows which one a supply ramp reaches
+.nodeset v(d2)={vdd/2} v(d4)={vdd/2} v(d6)={vdd/2} v(d8)={vdd/2}
+.nodeset v(s2)={vdd/2} v(s4)={vdd/2} v(s6)={vdd/2} v(s8)={vdd/2}
+.nodeset v(xf2.xtaa1.x1)={vdd/2+0.3} v(xf2.xtaa1.x2)={vdd/2+0.3} v(xf2.xtaa2.x1)={vdd/2+0.3} v(xf2.xtaa2.x2)={vdd/2+0.3}
+.nodeset v(xf4.xtaa1.x1)={vdd/2+0.3} v(xf4.xtaa1.x2)={vdd/2+0.3} v(xf4.xtaa2.x1)={vdd/2+0.3} v(xf4.xtaa2.x2)={vdd/2+0.3}
+.nodeset v(xf6.xtaa1.x1)={vdd/2+0.3} v(xf6.xtaa1.x2)={vdd/2+0.3} v(xf6.xtaa2.x1)={vdd/2+0.3} v(xf6.xtaa2.x2)={vdd/2+0.3}
+.nodeset v(xf8.xtaa1.x1)={vdd/2+0.3} v(xf8.xtaa1.x2)={vdd/2+0.3} v(xf8.xtaa2.x1)={vdd/2+0.3} v(xf8.xtaa2.x2)={vdd/2+0.3}
 
 .control
 set num_threads=1
@@ -179,5 +189,12 @@ let ring6_vd_mvpp = (vh6 - vl6)*1e3
 let ring8_vd_mvpp = (vh8 - vl8)*1e3
 print ring2_mvpp ring4_mvpp ring6_mvpp ring8_mvpp
 print ring2_vd_mvpp ring4_vd_mvpp ring6_vd_mvpp ring8_vd_mvpp
+let ring_worst_mvpp = 0
+foreach ring ring2_mvpp ring4_mvpp ring6_mvpp ring8_mvpp ring2_vd_mvpp ring4_vd_mvpp ring6_vd_mvpp ring8_vd_mvpp
+  if $ring > ring_worst_mvpp
+    let ring_worst_mvpp = $ring
+  end
+end
+print ring_worst_mvpp
 .endc
 .end

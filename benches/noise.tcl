@@ -3,9 +3,13 @@
 lappend auto_path [file join [file dirname [info script]] .. tcl]
 package require noise
 
-set fh [open benches/fixture.inc r]
-set fixture [read $fh]
-close $fh
+# the fixture's own files, typed in, because ngspice runs in the run folder
+set fixture ""
+foreach part {supply.inc dut.inc} {
+    set fh [open [file join benches $part] r]
+    append fixture [read $fh] \n
+    close $fh
+}
 append fixture "\nvin src srcb dc 0 ac 1\n"
 
 set result [noise::run [dict create \

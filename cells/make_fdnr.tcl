@@ -32,8 +32,8 @@ foreach {n value} $rf {
     puts $fh "xsw1 r1 r2 t0b t0 avdd avss tgate"
     puts $fh "xsw2 r2 vrf t1b t1 avdd avss tgate"
     puts $fh ""
-    puts $fh "* node capacitance that holds the fdnr loop stable, 2 pF"
-    puts $fh "xcn drive vmid sky130_fd_pr__cap_mim_m3_1 w=31.62 l=31.62"
+    puts $fh "* node capacitance that holds the fdnr loop stable, 3 pF"
+    puts $fh "xcn drive vmid sky130_fd_pr__cap_mim_m3_1 w=38.73 l=38.73"
     puts $fh ".ends fdnr$n"
     close $fh
 }

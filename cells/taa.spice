@@ -20,22 +20,28 @@ xn2 avdd inn a2 a2 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 
 xp1 p1 a1 x1 x1 sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xp2 p2 a2 x2 x2 sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
+* keep-alive sinks: without them the followers have a second operating point with no current,
+* which a slow supply ramp reaches; 100 mohm costs the followers little gain
+xka1 a1 avss avss sky130_fd_pr__res_xhigh_po_0p35 l=13558
+xka2 a2 avss avss sky130_fd_pr__res_xhigh_po_0p35 l=13558
+
 * degeneration capacitor
 xcs x1 x2 sky130_fd_pr__cap_mim_m3_1 w=109.5 l=109.5
 
-* nmos mirrors, 0.2 V of degeneration so the sinks keep their margin at the low end of the input range
-xd1 p1 p1 k1 k1 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* nmos mirrors, 0.2 V of degeneration so the sinks keep their margin at the low end of the input
+* range; 32 um2 each, because their flicker noise led the output noise at 8 um2
+xd1 p1 p1 k1 k1 sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xrd1 k1 avss avss sky130_fd_pr__res_xhigh_po_0p35 l=140
-xk1 a1 g1 j1 j1 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xk1 a1 g1 j1 j1 sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xrk1 j1 avss avss sky130_fd_pr__res_xhigh_po_0p35 l=140
-xd2 p2 p2 k2 k2 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xd2 p2 p2 k2 k2 sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xrd2 k2 avss avss sky130_fd_pr__res_xhigh_po_0p35 l=140
-xk2 a2 g2 j2 j2 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xk2 a2 g2 j2 j2 sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xrk2 j2 avss avss sky130_fd_pr__res_xhigh_po_0p35 l=140
 
 * inn side copy for the output; the follower drains stay at avdd, because a moving drain
 * under the gate's overlap makes the input look like a negative capacitance
-xk3 u2 p2 j3 j3 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xk3 u2 p2 j3 j3 sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xrk3 j3 avss avss sky130_fd_pr__res_xhigh_po_0p35 l=140
 xu2 u2 u2 q2 q2 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xru2 avdd q2 avss sky130_fd_pr__res_xhigh_po_0p35 l=280
@@ -44,7 +50,7 @@ xru2 avdd q2 avss sky130_fd_pr__res_xhigh_po_0p35 l=280
 xo2 o2 u2 qo2 qo2 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xro2 avdd qo2 avss sky130_fd_pr__res_xhigh_po_0p35 l=280
 xoc2 out vcp o2 o2 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xo1 o1 p1 jo1 jo1 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xo1 o1 p1 jo1 jo1 sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xro1 jo1 avss avss sky130_fd_pr__res_xhigh_po_0p35 l=140
 xoc1 out vcn o1 o1 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

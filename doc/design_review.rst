@@ -86,15 +86,17 @@ reading of the plan and were checked against the first transistor netlist.
        130 mrad per TAA at 3 kHz and a droop of about 12 dB at the band edge
      - blocks ripple
      - Each input follower's sink copies its own side's PMOS follower current, so the two gate-source
-       resistances cancel to first order
+       resistances cancel to first order (23 mrad per TAA at 3 kHz instead of 130); the copy is
+       band-limited to 59 kHz because of S2
      - the taa bench prints Ym's phase at 3 kHz; the fdnr bench prints Q at 3 kHz
    * - S2
      - Each FDNR's loop closes through the ladder with a gain that rises as the square of frequency,
        so mirror poles at megahertz make it oscillate where no small-signal row looks
      - blocks every transient row
-     - Open: see doc/failures.md for the attempts
-     - the loop bench (phase margin of each FDNR in the ladder and in the test connection, and the
-       ring of each FDNR node in a transient)
+     - Partly fixed: 3 pF from each FDNR node to vmid and a 59 kHz cancellation make every loop
+       stable, at a cost of most of the FDNR's Q, so ripple and ideal_match stay open
+       (doc/failures.md)
+     - the loop bench: rows fdnr2_pm to fdnr8_pm, their test-connection twins and fdnr_ring
    * - S3
      - RF's return currents through a 500 ohm vmid leave the stopband near 54 dB at 5.6 kHz
      - blocks stopband
