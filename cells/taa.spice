@@ -20,10 +20,11 @@ xn2 avdd inn a2 a2 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 
 xp1 p1 a1 x1 x1 sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xp2 p2 a2 x2 x2 sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
-* keep-alive sinks: without them the followers have a second operating point with no current,
-* which a slow supply ramp reaches; 100 mohm costs the followers little gain
-xka1 a1 avss avss sky130_fd_pr__res_xhigh_po_0p35 l=13558
-xka2 a2 avss avss sky130_fd_pr__res_xhigh_po_0p35 l=13558
+* keep-alive sinks of a few nA from the cascode bias: without them the followers have a second
+* operating point with no current, which a slow supply ramp reaches; a resistor here would load
+* the follower with its own capacitance
+xka1 a1 nc avss avss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xka2 a2 nc avss avss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * degeneration capacitor
 xcs x1 x2 sky130_fd_pr__cap_mim_m3_1 w=109.5 l=109.5

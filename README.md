@@ -58,7 +58,36 @@ Results and doc/failures.md).
 
 ## Results
 
-RESULTS_TABLE
+Figures at tt (3.3 V, 27 C) from `signoff sim signoff/ladder.toml BENCH --corner tt --samples 0` on
+this revision's schematic (no layout is extracted yet). The corners, the mismatch samples and the
+verdict of every row are in the CI run's report (build/signoff/ladder/report.json), and every row
+that is not met stands in signoff/pending.
+
+| Row | Limit | tt | Bench |
+|---|---|---|---|
+| Passband ripple, 20 Hz to 0.9 f-3dB | at most 1.0 dB | 3.97 dB, not met | ac |
+| f-3dB | 2.3 to 3.9 kHz | 2.61 kHz | ac |
+| Stopband, 1.8 f-3dB to 1 MHz | at least 70 dB | 47.9 dB, not met | ac |
+| Deviation from the ideal ladder | at most 0.5 dB | 6.1 dB, not met | ac |
+| THD, 1 kHz, 400 mVpp | at most 1 % | 0.055 % | thd |
+| Gain at 1 kHz | -7.0 to -5.0 dB | -8.14 dB, not met | thd |
+| Output offset, untrimmed | reported | -111 mV | thd |
+| Output noise, 20 Hz to 3 kHz | at most 400 uVrms | 355 uVrms | noise |
+| Supply power, test mode off | at most 80 uW | 65.0 uW | power |
+| D2 to D8 from the test-mode null | within 10 % | -0.9 to -1.7 % | testmode |
+| Output buffer phase margin | at least 50 deg | 71.7 deg | buffer |
+| vmid and vrf follower phase margin | at least 50 deg | 68.9 deg | vmid |
+| Output movement 20 to 25 ms after a step | at most 1 mVpp | 0 mVpp | step |
+| Reference start-up, 1 us and 1 ms ramps | at most 1500 us | 0.84 and 551 us | startup |
+| Reference current | at least 10 nA | 288 nA | startup |
+| FDNR loop phase margins, ladder and test path | at least 45 deg (own rows) | 32 to 50 deg, not met | loop |
+| FDNR ring after a ladder step | at most 1 mVpp (own row) | 0.55 mVpp | loop |
+
+The FDNRs are the cause of every passband row that is missed. Their loops close through the ladder
+with a gain that rises as the square of frequency, and they are stable only with 3 pF at each FDNR
+node and with the followers' gm cancellation limited to 59 kHz. That leaves each FDNR with a Q of
+about 10 at 3 kHz, where the ladder needs about 100. The sequencer, the Verilog-A model, the
+layout, the production procedure and the trim search are not built yet.
 
 ## Sign-off and commands
 

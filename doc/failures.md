@@ -113,6 +113,9 @@ The follower quad has a second operating point with no follower current: with no
 current the copied sink is off, the NMOS follower's source floats up and holds the PMOS follower off.
 The loop bench's operating point found it at fast (both Cs plates at avdd, the FDNR nodes near a
 rail), and the whole filter reached it on a 1 ms supply ramp at tt, with the FDNR nodes stuck at 2.7
-to 3.0 V. A 100 Mohm keep-alive sink at each NMOS follower's source (about 13 nA) removes it: the
-start-up bench now ends with every FDNR node within 114 mV of vmid at tt for both ramps. A 20 Mohm
-keep-alive also worked but raised the cancellation residual, and ideal_dev_db rose from 5.8 to 8.5 dB.
+to 3.0 V. A 20 Mohm keep-alive resistor at each NMOS follower's source removed it but raised the
+cancellation residual (ideal_dev_db from 5.8 to 8.5 dB). A 100 Mohm one kept the response, but its
+body capacitance on the follower's source cut the FDNR loop margins at tt to 6 to 16 degrees. The
+keep-alive is now a small NMOS (0.42/4) whose gate sits on the cascode bias's degeneration node, a
+few nA with little capacitance: every FDNR node ends within 114 mV of vmid at tt and 165 mV at slow
+for both supply ramps, and the loop margins at tt are back at 32 to 50 degrees.
