@@ -25,9 +25,11 @@ signoff: deps
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
-# the ladder's ac response at typical beside the ideal ladder
+# the ladder's ac response at typical beside the ideal ladder; sim exits non-zero on a missed
+# row, so the plot goes on where the run wrote its data (the run folder starts empty)
 ac-plot: deps
-	$(SIGNOFF) sim signoff/ladder.toml ac --corner tt
+	-$(SIGNOFF) sim signoff/ladder.toml ac --corner tt --samples 0
+	test -s $(SIM).ac/spec/ac/tt/ac.dat
 	gnuplot -e "data='$(SIM).ac/spec/ac/tt/ac.dat'; out='doc/ac_tt.png'" doc/ac.gp
 
 cases:

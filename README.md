@@ -58,6 +58,9 @@ Results and doc/failures.md).
 
 ## Results
 
+![AC response at tt beside the ideal ladder](doc/ac_tt.png)
+
+
 Figures at tt (3.3 V, 27 C) from `signoff sim signoff/ladder.toml BENCH --corner tt --samples 0` on
 this revision's schematic (no layout is extracted yet). The corners, the mismatch samples and the
 verdict of every row are in the CI run's report (build/signoff/ladder/report.json), and every row
