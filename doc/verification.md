@@ -23,6 +23,8 @@ on one ngspice thread, on the netlist named.
 | taa, fdnr, vmid, buffer, lshift | 2 to 4 each | final block netlists |
 | bias | 19 | final |
 
+The last whole CI run (.ci/run on a clean clone, 8 cores) took 8 min 25 s and ended SIGNOFF OPEN.
+
 The whole CI run's time is printed by .ci/run.
 
 ## FDNR stability study
@@ -56,3 +58,10 @@ signoff/pending.
 - Known-answer tests for the block benches' own arithmetic (benches/taa.sp, fdnr.sp, loop.sp,
   bias.sp, buffer.sp, vmid.sp, lshift.sp). The loop bench checks its margin measurement on a known
   loop inside the deck (51.8 degrees at 786 kHz), and stops if that is off.
+
+## Numerical failures in the kit's resistor model
+
+Some mismatch samples (and the test-mode bench at slow) stop with ngspice errors of the form
+"1.6e239, 2 out of range for ^". The operating point drives a res_xhigh_po body through its
+voltage-coefficient expression into overflow before it converges. These runs give no value and
+their rows stay in signoff/pending; no run was repeated with other seeds or options to hide them.
