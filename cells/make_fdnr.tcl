@@ -33,7 +33,7 @@ foreach {n value} $rf {
     puts $fh "xsw2 r2 vrf t1b t1 avdd avss tgate"
     puts $fh ""
     puts $fh "* node capacitance that holds the fdnr loop stable, 3 pF"
-    puts $fh "xcn drive vmid sky130_fd_pr__cap_mim_m3_1 w=38.73 l=38.73"
+    puts $fh "xcn drive avss sky130_fd_pr__cap_mim_m3_1 w=38.73 l=38.73"
     puts $fh ".ends fdnr$n"
     close $fh
 }
