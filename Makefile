@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM = build/signoff/ladder.sim
 
-.PHONY: all deps test unit signoff ac-plot cases clean
+.PHONY: all deps test unit signoff ac-plot cases clean layout layout-png macro crossings
 
 all: test
 
@@ -10,15 +10,16 @@ all: test
 deps:
 	@command -v ngspice >/dev/null || { echo "ngspice is missing"; exit 1; }
 	@command -v $(SIGNOFF) >/dev/null || { echo "$(SIGNOFF) is missing"; exit 1; }
+	@command -v magic >/dev/null || { echo "magic is missing"; exit 1; }
 	@command -v tclsh >/dev/null || { apt-get update && apt-get install -y tcl; }
 	@command -v gnuplot >/dev/null || { apt-get update && apt-get install -y gnuplot-nox; }
 
-test: deps unit signoff
+test: deps unit layout signoff
 
 unit: deps
 	tclsh tests/all.tcl
 
-signoff: deps
+signoff: deps layout
 	@status=0; for config in $(CONFIGS); do \
 	    echo "== $(SIGNOFF) run $$config"; \
 	    $(SIGNOFF) run $$config || status=1; \
@@ -34,6 +35,33 @@ ac-plot: deps
 
 cases:
 	tclsh tests/cases/make_cases.tcl
+	tclsh tests/cases/make_loop_cases.tcl
+
+# fdnr2's layout from the kit's device generators; magic exits 0 on a script error, so the
+# gds is removed first and must come back
+layout:
+	rm -f build/layout/fdnr2.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/fdnr2.tcl < /dev/null
+	test -s build/layout/fdnr2.gds
+
+layout-png: layout
+	klayout -zz -rd gds=build/layout/fdnr2.gds -rd png=doc/fdnr2_layout.png -r layout/plot.py
+
+# the ladder with fdnr macromodels at four parasitic-pole frequencies (outside ci); study
+# values go in ARGS, as name=value
+macro:
+	tclsh analysis/macro.tcl $(ARGS)
+
+# each block's shortest bench at the crossings of the specification's ranges (outside ci);
+# a missed row does not stop the others, and each run's figures go to its log
+CROSSINGS = slow_cold_low_passives fast_hot_high_passives fast_hot_low_supply sf fs
+crossings: deps
+	@mkdir -p build/crossings
+	@for bench in taa bias buffer vmid lshift ac loop; do for corner in $(CROSSINGS); do \
+	    $(SIGNOFF) sim analysis/crossings.toml $$bench --corner $$corner --samples 0 \
+	        --out build/crossings/$$bench.$$corner > build/crossings/$$bench.$$corner.log 2>&1; \
+	    head -1 build/crossings/$$bench.$$corner.log; \
+	done; done
 
 clean:
 	rm -rf build

@@ -38,16 +38,24 @@ let istage2_na = @m.xdut.xp7.msky130_fd_pr__pfet_g5v0d10v5[id]*1e9
 let gm2_us = @m.xdut.xn6.msky130_fd_pr__nfet_g5v0d10v5[gm]*1e6
 print idd_ua itail_na istage2_na gm2_us vout_v vo1 vtail vib offset_mv
 
+* tail and output stage within a factor of 2 of 0.5 and 1.3 uA, output at the input's level
+if (itail_na < 250) | (itail_na > 1000)
+  echo error: tail current $&itail_na nA
+  quit 1
+end
+if (istage2_na < 650) | (istage2_na > 2600)
+  echo error: output stage current $&istage2_na nA
+  quit 1
+end
+if abs(vout_v - v(inp)) > 0.05
+  echo error: follower output $&vout_v V against its input
+  quit 1
+end
+
+* loop gain for the margin, which the post script reads
 ac dec 40 1 100Meg
-let tl = -v(out)/v(inn)
-let tdb = db(tl)
-let tph = 180/pi*cph(tl)
-meas ac gain_db find tdb at=1
-meas ac ugf_hz when tdb=0
-let phc = 0
-meas ac phc find tph at=$&ugf_hz
-let pm_deg = 180 + phc
-print gain_db ugf_hz pm_deg
+let loop = -v(out)/v(inn)
+wrdata buffer_loop.dat db(loop) 180/pi*cph(loop)
 
 noise v(out2) vsig dec 40 20 3k
 setplot noise2

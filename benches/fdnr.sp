@@ -1,4 +1,4 @@
-FDNR bench: D and Q of the four FDNRs at 3 kHz, sense and drive joined
+FDNR bench: D, Q and phase error of the four FDNRs at 1 and 3 kHz, and vd at full scale
 
 vsup avdd 0 {vdd}
 vmid vmid 0 {vdd/2}
@@ -30,7 +30,7 @@ xd8 n8 n8 vmid vrf b8a b8b t0 t0b t1 t1b avdd 0 fdnr8
 ib8a b8a 0 100n
 ib8b b8b 0 100n
 
-* lone kit instances for the corner's Cs and RF at code 1
+* lone kit instances for the corner's Cs and vd network at code 1
 xcs_ref cref 0 sky130_fd_pr__cap_mim_m3_1 w=109.5 l=109.5
 vcref cref 0 dc 0 ac 1
 .include benches/rf_lone.inc
@@ -50,47 +50,118 @@ foreach n 2 4 6 8
     quit 1
   end
 end
-let rf2 = 0.1/abs(i(vrf2))
-let rf4 = 0.1/abs(i(vrf4))
-let rf6 = 0.1/abs(i(vrf6))
-let rf8 = 0.1/abs(i(vrf8))
-set rf2 = $&rf2
-set rf4 = $&rf4
-set rf6 = $&rf6
-set rf8 = $&rf8
+* transresistance of each vd network: rf, r1 and r2 alone with 0.1 V on vd
+let rt2 = v(rtm2)/abs(i(vrf2))
+set rt2 = $&rt2
+let rt4 = v(rtm4)/abs(i(vrf4))
+set rt4 = $&rt4
+let rt6 = v(rtm6)/abs(i(vrf6))
+set rt6 = $&rt6
+let rt8 = v(rtm8)/abs(i(vrf8))
+set rt8 = $&rt8
+let rt2_kohm = rt2/1e3
+print rt2_kohm
+if (rt2_kohm < 900) | (rt2_kohm > 1600)
+  echo error: lone vd network of fdnr2 out of range
+  quit 1
+end
 
-* admittance at 3 kHz, current from the source over the node voltage
-ac lin 1 3k 3k
-let w = 2*pi*3e3
+* admittance at 1 and 3 kHz, current from the source over the node voltage
+ac lin 3 1k 3k
+let w = 2*pi*frequency
 let cs = abs(i(vcref))/w
-let cs_pf = cs*1e12
+let cs_pf = cs[2]*1e12
 print cs_pf
-let y2 = -i(vs2)/v(n2)
-let y4 = -i(vs4)/v(n4)
-let y6 = -i(vs6)/v(n6)
-let y8 = -i(vs8)/v(n8)
-let d2 = -real(y2)/w^2
-let d4 = -real(y4)/w^2
-let d6 = -real(y6)/w^2
-let d8 = -real(y8)/w^2
-let d2_err_pct = (d2/(4*cs^2*$rf2) - 1)*100
-let d4_err_pct = (d4/(4*cs^2*$rf4) - 1)*100
-let d6_err_pct = (d6/(4*cs^2*$rf6) - 1)*100
-let d8_err_pct = (d8/(4*cs^2*$rf8) - 1)*100
-let q2_3k = -real(y2)/imag(y2)
-let q4_3k = -real(y4)/imag(y4)
-let q6_3k = -real(y6)/imag(y6)
-let q8_3k = -real(y8)/imag(y8)
-let phase2_mrad = -imag(y2)/abs(real(y2))*1e3
-let phase4_mrad = -imag(y4)/abs(real(y4))*1e3
-let phase6_mrad = -imag(y6)/abs(real(y6))*1e3
-let phase8_mrad = -imag(y8)/abs(real(y8))*1e3
-let d2_fs = d2*1e15
+let y = -i(vs2)/v(n2)
+if real(y[2]) > 0
+  echo error: fdnr 2 admittance has the wrong sign
+  quit 1
+end
+let d = -real(y)/w^2
+let err = (d/(4*cs^2*$rt2) - 1)*100
+let q = -real(y)/imag(y)
+let ph = -imag(y)/abs(real(y))*1e3
+let d2_err_pct = err[2]
+let q2_1k = q[0]
+let q2_3k = q[2]
+let phase2_1k_mrad = ph[0]
+let phase2_3k_mrad = ph[2]
+let y = -i(vs4)/v(n4)
+if real(y[2]) > 0
+  echo error: fdnr 4 admittance has the wrong sign
+  quit 1
+end
+let d = -real(y)/w^2
+let err = (d/(4*cs^2*$rt4) - 1)*100
+let q = -real(y)/imag(y)
+let ph = -imag(y)/abs(real(y))*1e3
+let d4_err_pct = err[2]
+let q4_1k = q[0]
+let q4_3k = q[2]
+let phase4_1k_mrad = ph[0]
+let phase4_3k_mrad = ph[2]
+let y = -i(vs6)/v(n6)
+if real(y[2]) > 0
+  echo error: fdnr 6 admittance has the wrong sign
+  quit 1
+end
+let d = -real(y)/w^2
+let err = (d/(4*cs^2*$rt6) - 1)*100
+let q = -real(y)/imag(y)
+let ph = -imag(y)/abs(real(y))*1e3
+let d6_err_pct = err[2]
+let q6_1k = q[0]
+let q6_3k = q[2]
+let phase6_1k_mrad = ph[0]
+let phase6_3k_mrad = ph[2]
+let y = -i(vs8)/v(n8)
+if real(y[2]) > 0
+  echo error: fdnr 8 admittance has the wrong sign
+  quit 1
+end
+let d = -real(y)/w^2
+let err = (d/(4*cs^2*$rt8) - 1)*100
+let q = -real(y)/imag(y)
+let ph = -imag(y)/abs(real(y))*1e3
+let d8_err_pct = err[2]
+let q8_1k = q[0]
+let q8_3k = q[2]
+let phase8_1k_mrad = ph[0]
+let phase8_3k_mrad = ph[2]
+let d2_fs = -real(-i(vs2)/v(n2))[2]/w[2]^2*1e15
 print d2_fs d2_err_pct d4_err_pct d6_err_pct d8_err_pct
-print q2_3k q4_3k q6_3k q8_3k
-print phase2_mrad phase4_mrad phase6_mrad phase8_mrad
-if real(y2) > 0
-  echo error: fdnr2 admittance has the wrong sign
+print q2_1k q4_1k q6_1k q8_1k q2_3k q4_3k q6_3k q8_3k
+print phase2_1k_mrad phase4_1k_mrad phase6_1k_mrad phase8_1k_mrad
+print phase2_3k_mrad phase4_3k_mrad phase6_3k_mrad phase8_3k_mrad
+
+* full scale at 3 kHz: 200 mV at each source puts about 280 mV on its node, as the ladder
+* does at the band edge for 400 mVpp in; vd and taa2's input must stay in taa1's range
+alter vs2 sin = [ 0 0.2 3k ]
+alter vs4 sin = [ 0 0.2 3k ]
+alter vs6 sin = [ 0 0.2 3k ]
+alter vs8 sin = [ 0 0.2 3k ]
+tran 2u 1m 0 2u
+let vd_peak_mv = 0
+let node_peak_mv = 0
+foreach n 2 4 6 8
+  meas tran nhi max v(n{$n}) from=0.5m to=1m
+  meas tran nlo min v(n{$n}) from=0.5m to=1m
+  meas tran dhi max v(xd{$n}.vd) from=0.5m to=1m
+  meas tran dlo min v(xd{$n}.vd) from=0.5m to=1m
+  meas tran vmidt avg v(vmid) from=0.5m to=1m
+  let npk = max(nhi - vmidt, vmidt - nlo)*1e3
+  let dpk = max(dhi - vmidt, vmidt - dlo)*1e3
+  echo fdnr $n node peak $&npk mV, vd peak $&dpk mV
+  if npk > node_peak_mv
+    let node_peak_mv = npk
+  end
+  if dpk > vd_peak_mv
+    let vd_peak_mv = dpk
+  end
+end
+print node_peak_mv vd_peak_mv
+if node_peak_mv < 150
+  echo error: the full-scale drive did not reach the nodes
   quit 1
 end
 .endc

@@ -1,2 +1,12 @@
 .include benches/supply.inc
 .include benches/dut.inc
+
+* nodesets at the known dc levels: without them some operating points drive a
+* res_xhigh_po body through its voltage-coefficient expression into overflow
+.nodeset v(vmid)={vdd/2} v(in)={vdd/2} v(out)={vdd/2} v(test)={vdd/2}
+.nodeset v(xdut.na)={vdd/2} v(xdut.n1)={vdd/2} v(xdut.n3)={vdd/2} v(xdut.n5)={vdd/2} v(xdut.n7)={vdd/2} v(xdut.vrf)={vdd/2}
+.nodeset v(xdut.d2)={vdd/2} v(xdut.d4)={vdd/2} v(xdut.d6)={vdd/2} v(xdut.d8)={vdd/2}
+.nodeset v(xdut.xf2.vd)={vdd/2} v(xdut.xf4.vd)={vdd/2} v(xdut.xf6.vd)={vdd/2} v(xdut.xf8.vd)={vdd/2}
+.nodeset v(xdut.xmux.tp)={vdd/2} v(xdut.xmux.bl1)={vdd/2} v(xdut.xmux.bl2)={vdd/2} v(xdut.xmux.bl3)={vdd/2}
+.nodeset v(xdut.xmux.bl4)={vdd/2} v(xdut.xmux.bl5)={vdd/2} v(xdut.xmux.bl6)={vdd/2} v(xdut.xmux.bl7)={vdd/2}
+.nodeset v(xdut.xmux.bl8)={vdd/2} v(xdut.xmux.bl9)={vdd/2}

@@ -3,17 +3,31 @@
 lappend auto_path [file join [file dirname [info script]] .. tcl]
 package require noise
 
+# the library holds the leaf cells, so the top cell comes from its own file
+set netlist [file join $env(SIGNOFF_DIR) cells_and_top.spice]
+set fh [open $netlist w]
+foreach part [list $env(SIGNOFF_NETLIST) cells/yucladderfilter.spice] {
+    set in [open $part r]
+    puts $fh [read $in]
+    close $in
+}
+close $fh
+
 # the fixture's own files, typed in, because ngspice runs in the run folder
 set fixture ""
 foreach part {supply.inc dut.inc} {
     set fh [open [file join benches $part] r]
-    append fixture [read $fh] \n
+    foreach line [split [read $fh] \n] {
+        if {![string match .include* $line]} {
+            append fixture $line \n
+        }
+    }
     close $fh
 }
 append fixture "\nvin src srcb dc 0 ac 1\n"
 
 set result [noise::run [dict create \
-    dir $env(SIGNOFF_DIR) header $env(SIGNOFF_HEADER) netlist $env(SIGNOFF_NETLIST) \
+    dir $env(SIGNOFF_DIR) header $env(SIGNOFF_HEADER) netlist $netlist \
     temp $env(SIGNOFF_TEMP) cell yucladderfilter path xdut \
     nodes {in out vmid test sel0 sel1 sel2 sel3 ftrim0 ftrim1 avdd 0 vddl} \
     fixture $fixture input vin output out fstart 20 fstop 3000]]

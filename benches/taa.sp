@@ -5,8 +5,21 @@ vcm cm 0 {vdd/2}
 vinp inp cm dc 0 ac 1
 vinn inn cm dc 0
 vout out cm dc 0
-ibias ib 0 100n
-xdut inp inn out ib avdd 0 taa
+* bias from the bias cell, so that the currents follow the corner as in the filter; the
+* other outputs sink from avdd through bench resistors
+xbias ib u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 avdd 0 bias
+ru1 avdd u1 1meg
+ru2 avdd u2 1meg
+ru3 avdd u3 1meg
+ru4 avdd u4 1meg
+ru5 avdd u5 1meg
+ru6 avdd u6 1meg
+ru7 avdd u7 1meg
+ru8 avdd u8 1meg
+ru9 avdd u9 1meg
+ru10 avdd u10 1meg
+vtaa avdd avddt 0
+xdut inp inn out ib avddt 0 taa
 
 * output current as a voltage, 1 V per uA, for .noise
 hout iout 0 vout 1e6
@@ -19,50 +32,50 @@ vr140 r140 0 1
 
 * thermal noise of the tapped resistors, which the kit leaves silent; each tap is a bench
 * resistor in parallel with a kit resistor and a vccs of -1/R across the same nets
-.param rsq = {2000/0.35}
-rt_pb avdd xdut.pb {rsq*612}
-gt_pb avdd xdut.pb avdd xdut.pb {-1/(rsq*612)}
-rt_ps1 avdd xdut.ps1 {rsq*245}
-gt_ps1 avdd xdut.ps1 avdd xdut.ps1 {-1/(rsq*245)}
-rt_ps2 avdd xdut.ps2 {rsq*245}
-gt_ps2 avdd xdut.ps2 avdd xdut.ps2 {-1/(rsq*245)}
-rt_d1 xdut.k1 0 {rsq*140}
-gt_d1 xdut.k1 0 xdut.k1 0 {-1/(rsq*140)}
-rt_k1 xdut.j1 0 {rsq*140}
-gt_k1 xdut.j1 0 xdut.j1 0 {-1/(rsq*140)}
-rt_d2 xdut.k2 0 {rsq*140}
-gt_d2 xdut.k2 0 xdut.k2 0 {-1/(rsq*140)}
-rt_k2 xdut.j2 0 {rsq*140}
-gt_k2 xdut.j2 0 xdut.j2 0 {-1/(rsq*140)}
-rt_k3 xdut.j3 0 {rsq*140}
-gt_k3 xdut.j3 0 xdut.j3 0 {-1/(rsq*140)}
-rt_u2 avdd xdut.q2 {rsq*280}
-gt_u2 avdd xdut.q2 avdd xdut.q2 {-1/(rsq*280)}
-rt_o2 avdd xdut.qo2 {rsq*280}
-gt_o2 avdd xdut.qo2 avdd xdut.qo2 {-1/(rsq*280)}
-rt_o1 xdut.jo1 0 {rsq*140}
-gt_o1 xdut.jo1 0 xdut.jo1 0 {-1/(rsq*140)}
-rt_pb1 avdd xdut.pb1 {rsq*612}
-gt_pb1 avdd xdut.pb1 avdd xdut.pb1 {-1/(rsq*612)}
-rt_nc xdut.nc 0 {rsq*962}
-gt_nc xdut.nc 0 xdut.nc 0 {-1/(rsq*962)}
-rt_nd xdut.nd 0 {rsq*962}
-gt_nd xdut.nd 0 xdut.nd 0 {-1/(rsq*962)}
-rt_pd avdd xdut.pd {rsq*1050}
-gt_pd avdd xdut.pd avdd xdut.pd {-1/(rsq*1050)}
+* the kit model's resistance of each tapped resistor at this length and width
+.param r_pb=4.514e+06 r_ps1=1.504e+06 r_ps2=1.504e+06 r_d1=1.032e+06 r_k1=1.032e+06 r_d2=1.032e+06 r_k2=1.032e+06 r_k3=1.032e+06 r_u2=1.667e+06 r_o2=1.667e+06 r_o1=1.032e+06 r_pb1=4.514e+06 r_nd=7.095e+06 r_pd=7.745e+06
+rt_pb avdd xdut.pb {r_pb}
+gt_pb avdd xdut.pb avdd xdut.pb {-1/r_pb}
+rt_ps1 avdd xdut.ps1 {r_ps1}
+gt_ps1 avdd xdut.ps1 avdd xdut.ps1 {-1/r_ps1}
+rt_ps2 avdd xdut.ps2 {r_ps2}
+gt_ps2 avdd xdut.ps2 avdd xdut.ps2 {-1/r_ps2}
+rt_d1 xdut.k1 0 {r_d1}
+gt_d1 xdut.k1 0 xdut.k1 0 {-1/r_d1}
+rt_k1 xdut.j1 0 {r_k1}
+gt_k1 xdut.j1 0 xdut.j1 0 {-1/r_k1}
+rt_d2 xdut.k2 0 {r_d2}
+gt_d2 xdut.k2 0 xdut.k2 0 {-1/r_d2}
+rt_k2 xdut.j2 0 {r_k2}
+gt_k2 xdut.j2 0 xdut.j2 0 {-1/r_k2}
+rt_k3 xdut.j3 0 {r_k3}
+gt_k3 xdut.j3 0 xdut.j3 0 {-1/r_k3}
+rt_u2 avdd xdut.q2 {r_u2}
+gt_u2 avdd xdut.q2 avdd xdut.q2 {-1/r_u2}
+rt_o2 avdd xdut.qo2 {r_o2}
+gt_o2 avdd xdut.qo2 avdd xdut.qo2 {-1/r_o2}
+rt_o1 xdut.jo1 0 {r_o1}
+gt_o1 xdut.jo1 0 xdut.jo1 0 {-1/r_o1}
+rt_pb1 avdd xdut.pb1 {r_pb1}
+gt_pb1 avdd xdut.pb1 avdd xdut.pb1 {-1/r_pb1}
+rt_nd xdut.nd 0 {r_nd}
+gt_nd xdut.nd 0 xdut.nd 0 {-1/r_nd}
+rt_pd avdd xdut.pd {r_pd}
+gt_pd avdd xdut.pd avdd xdut.pd {-1/r_pd}
 
 .control
 set num_threads=1
-option gmin=1e-15
 
 * operating point, checked for a false one in the resistors
 op
 let rdeg = 1/abs(i(vr140))
-let ifollow_na = v(xdut.k1)/rdeg*1e9
-let ifollow2_na = v(xdut.k2)/rdeg*1e9
-let itaa_ua = -i(vsup)*1e6
+let ifollow_na = @m.xdut.xd1.msky130_fd_pr__nfet_g5v0d10v5[id]*1e9
+let ifollow2_na = @m.xdut.xd2.msky130_fd_pr__nfet_g5v0d10v5[id]*1e9
+let ideg_na = v(xdut.k1)/rdeg*1e9
+let itaa_ua = i(vtaa)*1e6
 let x1 = v(xdut.x1)
-print ifollow_na ifollow2_na itaa_ua
+let iout_dc_na = i(vout)*1e9
+print ifollow_na ifollow2_na ideg_na itaa_ua iout_dc_na
 let gm_n = @m.xdut.xn1.msky130_fd_pr__nfet_g5v0d10v5[gm]
 let gm_p = @m.xdut.xp1.msky130_fd_pr__pfet_g5v0d10v5[gm]
 let residual_kohm = (1/gm_p - 1/gm_n)*1e-3
@@ -72,7 +85,7 @@ if (x1 > v(avdd)) | (x1 < 0) | (ifollow_na < 50) | (ifollow_na > 1000)
   quit 1
 end
 set k1op = $&v(xdut.k1)
-let gd1 = -1/(2000/0.35*140)
+let gd1 = -1/1.032e6
 set gd1 = $&gd1
 
 * the noise taps must load nothing while they are balanced, and must reach the net that they name
@@ -115,7 +128,7 @@ foreach case 1 2 3 4
     alter vout dc = -0.4
   end
   op
-  foreach dev pb ps1 ps2 pc1 pc2 p1 p2 u2 o2 oc2 pb1 pd
+  foreach dev pb ps1 ps2 pc1 pc2 p1 p2 u2 uc2 o2 oc2 pb1 pd
     set pdev = m.xdut.x{$dev}.msky130_fd_pr__pfet_g5v0d10v5
     let m = abs(@{$pdev}[vds]) - abs(@{$pdev}[vdsat])
     if m < $margin
@@ -123,7 +136,7 @@ foreach case 1 2 3 4
       set worst = $dev
     end
   end
-  foreach dev n1 n2 d1 k1 d2 k2 k3 o1 oc1 nc nd
+  foreach dev n1 n2 d1 k1 d2 k2 k3 kc3 o1 oc1 nc nd kd
     set ndev = m.xdut.x{$dev}.msky130_fd_pr__nfet_g5v0d10v5
     let m = @{$ndev}[vds] - abs(@{$ndev}[vdsat])
     if m < $margin

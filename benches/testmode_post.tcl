@@ -8,11 +8,11 @@ set rtest [measure::printed $prints rtest_ohm]
 
 set errors {}
 foreach k {2 4 6 8} {
-    set rf [measure::printed $prints rf${k}_ohm]
+    set rt [measure::printed $prints rt${k}_ohm]
     set rows [measure::read_table [file join $env(SIGNOFF_DIR) tm$k.dat] 2]
     set f0 [measure::null_frequency [measure::column $rows 0] [measure::column $rows 1]]
     set measured [expr {1.0 / (pow(2.0 * $pi * $f0, 2) * $rtest)}]
-    set expected [expr {4.0 * $cs * $cs * $rf}]
+    set expected [expr {4.0 * $cs * $cs * $rt}]
     set error [expr {100.0 * ($measured / $expected - 1.0)}]
     lappend errors $error
     puts [format "f0_%d_hz = %.6g" $k $f0]

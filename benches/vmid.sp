@@ -56,6 +56,10 @@ rf4b out2 half 1.246Meg
 rf6b out2 half 1.394Meg
 rf8b out2 half 1.001Meg
 ctaab out2 0 2p
+xclb1 out2 0 sky130_fd_pr__cap_mim_m3_1 w=86.6 l=86.6
+xclb2 out2 0 sky130_fd_pr__cap_mim_m3_1 w=86.6 l=86.6
+xclb3 out2 0 sky130_fd_pr__cap_mim_m3_1 w=86.6 l=86.6
+xclb4 out2 0 sky130_fd_pr__cap_mim_m3_1 w=86.6 l=86.6
 
 .control
 set num_threads=1
@@ -73,6 +77,29 @@ let iout2_na = @m.xdut.xa2.xp7.msky130_fd_pr__pfet_g5v0d10v5[id]*1e9
 let gm6_us = @m.xdut.xa1.xn6.msky130_fd_pr__nfet_g5v0d10v5[gm]*1e6
 let gm1_us = @m.xdut.xa1.xp1.msky130_fd_pr__pfet_g5v0d10v5[gm]*1e6
 print idd_ua vmid_err_mv vrf_err_mv vdiv_err_mv vo1 vo2 itail1_na iout1_na itail2_na iout2_na gm6_us gm1_us
+
+* both amplifiers, in the cell and in the broken loops, within a factor of 2 of their
+* tail and output-stage currents (0.1 and 1.0 uA for vmid, 0.15 and 0.85 uA for vrf)
+foreach amp xdut.xa1 xamp1
+  let itail = @m.{$amp}.xpt.msky130_fd_pr__pfet_g5v0d10v5[id]*1e9
+  let iout = @m.{$amp}.xp7.msky130_fd_pr__pfet_g5v0d10v5[id]*1e9
+  if (itail < 50) | (itail > 200) | (iout < 500) | (iout > 2000)
+    echo error: $amp carries $&itail nA in its tail and $&iout nA in its output stage
+    quit 1
+  end
+end
+foreach amp xdut.xa2 xamp2
+  let itail = @m.{$amp}.xpt.msky130_fd_pr__pfet_g5v0d10v5[id]*1e9
+  let iout = @m.{$amp}.xp7.msky130_fd_pr__pfet_g5v0d10v5[id]*1e9
+  if (itail < 75) | (itail > 300) | (iout < 425) | (iout > 1700)
+    echo error: $amp carries $&itail nA in its tail and $&iout nA in its output stage
+    quit 1
+  end
+end
+if (abs(vmid_err_mv) > 20) | (abs(vrf_err_mv) > 20) | (abs(v(out1) - v(half)) > 0.02) | (abs(v(out2) - v(half)) > 0.02)
+  echo error: a follower output is off mid-supply
+  quit 1
+end
 
 * divider thermal noise by hand, since the kit's res_xhigh_po is silent in .noise;
 * its thevenin resistance comes from the divider current (cell current less the amplifiers' own), its capacitor is the nominal 9.8 pF
@@ -101,21 +128,12 @@ let vn_1meg_nv = vn[100]*1e9
 let vdiv_100_nv = vdiv[20]*1e9
 print f100 f1k f1meg vn_100_nv vn_1k_nv vn_1meg_nv vdiv_100_nv
 
+* loop gains for the margins, which the post script reads
 ac dec 40 0.1 100Meg
-let tl1 = -v(out1)/v(inn1)
-let tdb1 = db(tl1)
-let tph1 = 180/pi*cph(tl1)
-meas ac ugf_vmid_hz when tdb1=0
-meas ac ph1 find tph1 at=$&ugf_vmid_hz
-let pm_vmid_deg = 180 + ph1
-let tl2 = -v(out2)/v(inn2)
-let tdb2 = db(tl2)
-let tph2 = 180/pi*cph(tl2)
-meas ac ugf_vrf_hz when tdb2=0
-meas ac ph2 find tph2 at=$&ugf_vrf_hz
-let pm_vrf_deg = 180 + ph2
-let pm_deg = (pm_vmid_deg + pm_vrf_deg - abs(pm_vmid_deg - pm_vrf_deg))/2
-print pm_deg pm_vmid_deg pm_vrf_deg ugf_vmid_hz ugf_vrf_hz
+let loop1 = -v(out1)/v(inn1)
+wrdata vmid_loop.dat db(loop1) 180/pi*cph(loop1)
+let loop2 = -v(out2)/v(inn2)
+wrdata vrf_loop.dat db(loop2) 180/pi*cph(loop2)
 
 alter izv acmag=1
 ac dec 40 10 10Meg

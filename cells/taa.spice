@@ -1,68 +1,89 @@
 .subckt taa inp inn out ib avdd avss
 
-* bias input, 100 nA into the bias block
+* bias input, 100 nA at tt into the bias block
 xpb ib ib pb avdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xrpb avdd pb avss sky130_fd_pr__res_xhigh_po_0p35 l=612
 
-* follower current sources, 2.5 times ib with 0.35 V of degeneration
-xps1 s1 ib ps1 avdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xrps1 avdd ps1 avss sky130_fd_pr__res_xhigh_po_0p35 l=245
+* follower current sources, 3 times ib with 0.45 V of degeneration; the output's dc offset is
+* the difference of the two sides' currents, about 17 mV per nA at the fdnr nodes, so every
+* resistor that sets or copies a side's current is 1.41 um wide: 3 nA sigma per taa against
+* 5.9 nA with 0.35 um bodies
+xps1 s1 ib ps1 avdd sky130_fd_pr__pfet_g5v0d10v5 w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xrps1 avdd ps1 avss sky130_fd_pr__res_xhigh_po_1p41 l=1018.5
 xpc1 x1 vcp s1 s1 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xps2 s2 ib ps2 avdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xrps2 avdd ps2 avss sky130_fd_pr__res_xhigh_po_0p35 l=245
+xps2 s2 ib ps2 avdd sky130_fd_pr__pfet_g5v0d10v5 w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xrps2 avdd ps2 avss sky130_fd_pr__res_xhigh_po_1p41 l=1018.5
 xpc2 x2 vcp s2 s2 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * input followers in isolated p-wells, each sunk by a copy of its own side's pmos follower
-* current so that the two 1/gm cancel; the pmos is narrowed into moderate inversion to leave
-* its 1/gm about 6 kohm above the nmos one, because over-cancellation rings the inner loop
+* current so that the two 1/gm cancel in the audio band; the pmos at 4/1 leaves about 2 kohm
+* of residual at tt, because at 5/1 the fdnr loops oscillated at ss and -40 C
 xn1 avdd inp a1 a1 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xn2 avdd inn a2 a2 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xp1 p1 a1 x1 x1 sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xp2 p2 a2 x2 x2 sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xp1 p1 a1 x1 x1 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp2 p2 a2 x2 x2 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* keep-alive sinks of a few nA from the cascode bias: without them the followers have a second
-* operating point with no current, which a slow supply ramp reaches; a resistor here would load
-* the follower with its own capacitance
-xka1 a1 nc avss avss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xka2 a2 nc avss avss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* keep-alive sinks of a few nA, a 1/20 copy of the cascode bias diode xkd: without them the
+* followers have a second operating point with no current, which a slow supply ramp reaches;
+* a gate on a resistor node let them grow tenfold at 85 C and unbalance the cancellation
+xka1 a1 kd avss avss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xka2 a2 kd avss avss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * degeneration capacitor
 xcs x1 x2 sky130_fd_pr__cap_mim_m3_1 w=109.5 l=109.5
 
-* nmos mirrors, 0.2 V of degeneration so the sinks keep their margin at the low end of the input
-* range; 32 um2 each, because their flicker noise led the output noise at 8 um2
-xd1 p1 p1 k1 k1 sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrd1 k1 avss avss sky130_fd_pr__res_xhigh_po_0p35 l=140
-xk1 a1 g1 j1 j1 sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrk1 j1 avss avss sky130_fd_pr__res_xhigh_po_0p35 l=140
-xd2 p2 p2 k2 k2 sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrd2 k2 avss avss sky130_fd_pr__res_xhigh_po_0p35 l=140
-xk2 a2 g2 j2 j2 sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrk2 j2 avss avss sky130_fd_pr__res_xhigh_po_0p35 l=140
+* nmos mirrors, 0.3 V of degeneration so the sinks keep their margin at the low end of the input
+* range; 32 um2 each, because their flicker noise led the output noise at 8 um2; 1.5 pF across
+* each signal-path degeneration resistor bypasses it above about 100 kHz, which speeds the
+* mirrors up for the fdnr loop and leaves the audio-band noise as it was
+xd1 p1 p1 k1 avss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrd1 k1 avss avss sky130_fd_pr__res_xhigh_po_1p41 l=698.9
+xbd1 k1 avss sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
+xk1 a1 g1 j1 avss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrk1 j1 avss avss sky130_fd_pr__res_xhigh_po_1p41 l=698.9
+xd2 p2 p2 k2 avss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrd2 k2 avss avss sky130_fd_pr__res_xhigh_po_1p41 l=698.9
+xbd2 k2 avss sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
+xk2 a2 g2 j2 avss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrk2 j2 avss avss sky130_fd_pr__res_xhigh_po_1p41 l=698.9
 
-* inn side copy for the output; the follower drains stay at avdd, because a moving drain
-* under the gate's overlap makes the input look like a negative capacitance
-xk3 u2 p2 j3 j3 sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrk3 j3 avss avss sky130_fd_pr__res_xhigh_po_0p35 l=140
-xu2 u2 u2 q2 q2 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xru2 avdd q2 avss sky130_fd_pr__res_xhigh_po_0p35 l=280
+* inn side copy, cascoded like the output sink so that both nmos copies see the same drain
+* voltage; the follower drains stay at avdd, because a moving drain under the gate's overlap
+* makes the input look like a negative capacitance
+xk3 w3 p2 j3 avss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrk3 j3 avss avss sky130_fd_pr__res_xhigh_po_1p41 l=698.9
+xbk3 j3 avss sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
+xkc3 u2 vcn w3 avss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* pmos diode with its own cascode at the output cascode's gate, so that xu2 and xo2 share one
+* drain voltage; with a plain diode xo2 ran 1 % low and the fdnrs sat 110 mV below vmid; 6/2
+* rather than 8/4, whose gate capacitance cost the fdnr loops 7 degrees
+xu2 w2 u2 q2 q2 sky130_fd_pr__pfet_g5v0d10v5 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xuc2 u2 vco w2 w2 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xru2 avdd q2 avss sky130_fd_pr__res_xhigh_po_1p41 l=1128.4
+xbu2 avdd q2 sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
 
 * output, inn side sourced through pmos and inp side sunk through nmos, both cascoded
-xo2 o2 u2 qo2 qo2 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xro2 avdd qo2 avss sky130_fd_pr__res_xhigh_po_0p35 l=280
-xoc2 out vcp o2 o2 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xo1 o1 p1 jo1 jo1 sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xro1 jo1 avss avss sky130_fd_pr__res_xhigh_po_0p35 l=140
-xoc1 out vcn o1 o1 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xo2 o2 u2 qo2 qo2 sky130_fd_pr__pfet_g5v0d10v5 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xro2 avdd qo2 avss sky130_fd_pr__res_xhigh_po_1p41 l=1128.4
+xbo2 avdd qo2 sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
+xoc2 out vco o2 o2 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xo1 o1 p1 jo1 avss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xro1 jo1 avss avss sky130_fd_pr__res_xhigh_po_1p41 l=698.9
+xbo1 jo1 avss sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
+xoc1 out vcn o1 avss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* cascode biases, 100 nA each, cascode sources 0.55 V and 0.6 V from the rails
+* cascode biases, 100 nA each
 xpb1 vcn ib pb1 avdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xrpb1 avdd pb1 avss sky130_fd_pr__res_xhigh_po_0p35 l=612
-xnc vcn vcn nc nc sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=1 ad=0.46 as=0.46 pd=3.78 ps=3.78
-xrnc nc avss avss sky130_fd_pr__res_xhigh_po_0p35 l=962
-xnd vcp vcn nd nd sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=1 ad=0.46 as=0.46 pd=3.78 ps=3.78
+xnc vcn vcn kd avss sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=1 ad=0.46 as=0.46 pd=3.78 ps=3.78
+xkd kd kd avss avss sky130_fd_pr__nfet_g5v0d10v5 w=8.4 l=4 ad=2.44 as=2.44 pd=17.38 ps=17.38
+xnd vco vcn nd avss sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=1 ad=0.46 as=0.46 pd=3.78 ps=3.78
 xrnd nd avss avss sky130_fd_pr__res_xhigh_po_0p35 l=962
 xpd vcp vcp pd pd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* the output-side pmos cascodes take their gate 0.2 V lower, since on vcp itself the pmos
+* diode and its copy went into triode at fast and ym fell by 8 %
+xrco vcp vco avss sky130_fd_pr__res_xhigh_po_0p35 l=271
 xrpd avdd pd avss sky130_fd_pr__res_xhigh_po_0p35 l=1050
 * sink gates through a 10 mohm, 0.27 pF low-pass (59 kHz): above it the followers are plain,
 * because a cancellation that reaches the mirror poles rings the inner loop near 300 kHz and

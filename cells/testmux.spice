@@ -1,9 +1,13 @@
 .subckt testmux test vmid r2 d2 r4 d4 r6 d6 r8 d8 sel0 sel1 sel2 sel3 vddl avdd avss
 
-* rtest
-xrt test tp avss sky130_fd_pr__res_xhigh_po_0p35 l=135.6
+* rtest, four units: at 4 mohm the nulls fall near 1.5 khz, where the lead-lag ahead of
+* taa2 lifts the measured d by about 2 %, against 7 % near 3 khz with 1 mohm
+xrt0 test rt1 avss sky130_fd_pr__res_xhigh_po_0p35 l=135.6
+xrt1 rt1 rt2 avss sky130_fd_pr__res_xhigh_po_0p35 l=135.6
+xrt2 rt2 rt3 avss sky130_fd_pr__res_xhigh_po_0p35 l=135.6
+xrt3 rt3 tp avss sky130_fd_pr__res_xhigh_po_0p35 l=135.6
 
-* rbleed, ten units of rtest
+* rbleed, ten units
 xrb0 test bl1 avss sky130_fd_pr__res_xhigh_po_0p35 l=135.6
 xrb1 bl1 bl2 avss sky130_fd_pr__res_xhigh_po_0p35 l=135.6
 xrb2 bl2 bl3 avss sky130_fd_pr__res_xhigh_po_0p35 l=135.6

@@ -35,9 +35,9 @@ xn4 o1 d1 avss avss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.5
 xn6 out o1 avss avss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xp7 out ib avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=26 l=8 ad=7.54 as=7.54 pd=52.58 ps=52.58
 
-* miller compensation, 1.5 pF
+* miller compensation, 7.9 pF, as the vmid follower's for the same 60 pF load
 xrz o1 oz avss sky130_fd_pr__res_xhigh_po_0p35 l=10
-xcc oz out sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+xcc oz out sky130_fd_pr__cap_mim_m3_1 w=63 l=63
 .ends vrfamp
 
 .subckt vmid vmid vrf ib1 ib2 avdd avss
@@ -58,6 +58,13 @@ xcf ndiv avss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 * followers
 xa1 ndiv vmid vmid ib1 avdd avss vmidamp
 xa2 ndiv vrf vrf ib2 avdd avss vrfamp
+
+* 60 pF on vrf: the taa2 references and the lead-lag return there, and with 0.3 pF the
+* follower's rising output impedance set a stopband floor of 66 dB near 500 kHz
+xcr1 vrf avss sky130_fd_pr__cap_mim_m3_1 w=86.6 l=86.6
+xcr2 vrf avss sky130_fd_pr__cap_mim_m3_1 w=86.6 l=86.6
+xcr3 vrf avss sky130_fd_pr__cap_mim_m3_1 w=86.6 l=86.6
+xcr4 vrf avss sky130_fd_pr__cap_mim_m3_1 w=86.6 l=86.6
 
 * 60 pF reservoir on vmid
 xcv1 vmid avss sky130_fd_pr__cap_mim_m3_1 w=86.6 l=86.6

@@ -42,13 +42,12 @@ xbuf n7 out out ib8 avdd avss opamp
 xmid vmid vrf ib9 ib10 avdd avss vmid
 xbias ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 avdd avss bias
 
-* estimated wire loads
+* estimated wire loads; fdnr2 is drawn, so its own capacitance comes from its extraction
 cw_na na avss 30f
 cw_n1 n1 avss 30f
 cw_n3 n3 avss 30f
 cw_n5 n5 avss 30f
 cw_n7 n7 avss 50f
-cw_d2 d2 avss 30f
 cw_d4 d4 avss 30f
 cw_d6 d6 avss 30f
 cw_d8 d8 avss 30f

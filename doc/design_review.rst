@@ -5,7 +5,9 @@ The plan was reviewed before design work by reviewers who had no part in it. The
 cases through it by hand and reported faults with their failing cases. The table keeps each finding,
 its severity, the fix taken and the bench or run that covers it. Cases R1 to R11 came from the first
 review and were fixed in the plan before any circuit was drawn. Cases S1 to S4 came from a second
-reading of the plan and were checked against the first transistor netlist.
+reading of the plan and were checked against the first transistor netlist. Cases R12 to R20 came
+from a review of the first transistor netlist, and R21 to R25 from a review of the revised FDNR
+plan.
 
 .. list-table::
    :header-rows: 1
@@ -108,3 +110,73 @@ reading of the plan and were checked against the first transistor netlist.
      - blocks the extracted ladder
      - Four cells fdnr2 to fdnr8, one for each RF; only the one that is drawn takes a layout key
      - the layout key in signoff/ladder.toml, once drawn
+   * - R12
+     - With the FDNR node capacitors returned to vmid, vmid carries -55 dBV near 230 kHz and the stopband reads 47.9 dB at tt
+     - blocks stopband
+     - Node capacitors to avss; no signal current enters vmid
+     - stopband rows; the vmid_signal bench prints vmid and out at 100 kHz with the ladder driven
+   * - R13
+     - Node capacitors and a 59 kHz cancellation leave each FDNR a Q of about 10 at 3 kHz: 3.97 dB ripple, 6.1 dB from the ideal ladder, gain -8.1 dB
+     - blocks ripple, gain
+     - Partly fixed by three recorded attempts (doc/failures.md): lead-lag at TAA2's input, mirror degeneration bypassed above 100 kHz, 40 kohm behind each node capacitor; ripple and gain stay pending
+     - ripple, gain, stopband and loop rows at every corner; the fdnr bench prints Q and phase error at 1 and 3 kHz and the vd peak at full scale
+   * - R14
+     - The ideal_match row needs an FDNR phase error near 9 mrad at 3 kHz with the passives' 0.38 dB already spent
+     - out of reach
+     - Recorded with the three attempts of the first netlist and printed unmet with its figure
+     - ideal_match row; doc/attempts/ideal_match-1.md to -3.md
+   * - R15
+     - A loop-gain bench read 180 degrees plus the phase at crossing with no check, so a buffer with no tail current passed at 239 degrees
+     - blocks every stability row
+     - measure::phase_margin requires over 20 dB at the lowest frequency and exactly one crossing, and presets no value
+     - buffer_pm, vmid_pm and loop rows; the dead buffer case in tests/measure.test
+   * - R16
+     - The loop bench used ideal biases, an ideal vmid and vrf and 1 ohm switches
+     - degrades every loop row
+     - The loop bench opens each FDNR's sense pin inside the top cell, with its real bias, references and switches
+     - fdnr2_pm to fdnr8_pm_test, fdnr_ring
+   * - R17
+     - The bias was a Vgs/R reference, not the specified beta multiplier
+     - blocks a specified block
+     - Beta multiplier (K = 8) in weak inversion with start-up
+     - startup rows; the bias bench prints gm times Rb of a TAA's followers at every corner
+   * - R18
+     - 88 NMOS bodies off avss would each need an isolated p-well, with no well junction in the schematic
+     - degrades layout
+     - Only each TAA's input followers (and the multiplier's wide device) sit in isolated p-wells; every other NMOS body is avss. The well junction capacitance is not in the schematic yet (listed in signoff/pending)
+     - LVS of the drawn fdnr2 (signoff/fdnr.toml)
+   * - R19
+     - TAA2's two output paths ran at unequal drain voltages: out 111 mV below vmid
+     - degrades range
+     - A cascode on the PMOS diode at the output cascode's gate, and the NMOS copy cascoded like the output sink
+     - offset stretch row; power and startup stop beyond 300 mV
+   * - R20
+     - res_xhigh_po's voltage coefficient overflowed during some operating points, so testmode at slow and some mismatch samples gave no value
+     - blocks d rows under mismatch
+     - Nodesets at the known DC levels in benches/fixture.inc
+     - d2 to d8, d_mismatch and thd_mismatch rows; the rf2_length fault
+   * - R21
+     - A lead-lag of kit resistors puts their body capacitance on vd and TAA2's input
+     - blocks ripple
+     - The lead-lag (2 and 8 Mohm, 20 pF) is attempt 2; the macromodel carries the resistors' capacitance
+     - analysis/ladder_macro.sp (make macro); ripple row
+   * - R22
+     - With a lead-lag, vd swings more than TAA2's input, and a 1 kHz THD does not see it
+     - blocks linearity near the band edge
+     - The fdnr bench prints the vd peak of a full-scale 3 kHz drive: about 0.59 V at tt against TAA1's output range
+     - fdnr bench
+   * - R23
+     - With a lead-lag the test-mode null reads D high by 3 to 11 % with Rtest of 1 Mohm
+     - blocks d rows
+     - Rtest 4 Mohm (nulls near 1.5 kHz); the expected D uses each FDNR's transresistance from its lone vd network
+     - d2 to d8 and d_mismatch rows
+   * - R24
+     - Mirror poles at 20 MHz at a fixed current raise flicker noise about ninefold
+     - blocks noise
+     - The mirrors keep their 32 um2 area and 0.3 V degeneration in the audio band; a 1.5 pF bypass speeds them up only above 100 kHz
+     - noise row at every corner
+   * - R25
+     - Followers near an inversion level of 1 make gm times Rb move by about 5 % over the corners
+     - degrades ripple at the corners
+     - The NMOS followers sit at an inversion coefficient near 0.03; the PMOS followers at 4/1 sit at 0.18 to 0.22, not met, because wider ones over-cancelled and made the loops oscillate; gm times Rb moves 1 % over the corners
+     - bias bench

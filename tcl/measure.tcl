@@ -241,3 +241,96 @@ proc measure::worst {values} {
     }
     return $worst
 }
+
+# phase in degrees without the jumps of a wrapped record, starting
+# within (-180, 180]
+proc measure::unwrap {phases} {
+    set first [lindex $phases 0]
+    set shift [expr {-360.0 * ceil(($first - 180.0) / 360.0)}]
+    set previous [expr {$first + $shift}]
+    set out [list $previous]
+    foreach phase [lrange $phases 1 end] {
+        set phase [expr {$phase + $shift}]
+        while {$phase - $previous > 180.0} {
+            set phase [expr {$phase - 360.0}]
+            set shift [expr {$shift - 360.0}]
+        }
+        while {$previous - $phase > 180.0} {
+            set phase [expr {$phase + 360.0}]
+            set shift [expr {$shift + 360.0}]
+        }
+        lappend out $phase
+        set previous $phase
+    }
+    return $out
+}
+
+# phase margin and crossing of a loop gain that wrdata wrote as db and phase
+# in degrees against frequency. It fails unless the gain at the lowest
+# frequency is above 20 dB and the gain crosses unity exactly once. The phase
+# is followed from the lowest frequency, so a crossing past -180 degrees reads
+# a negative margin.
+proc measure::phase_margin {path} {
+    set rows [read_table $path 4]
+    set freqs [column $rows 0]
+    if {$freqs ne [column $rows 2]} {
+        error "measure: $path: gain and phase are on different sweeps"
+    }
+    set previous 0.0
+    foreach f $freqs {
+        if {$f <= $previous} {
+            error "measure: $path: frequencies do not rise ($f Hz after $previous Hz)"
+        }
+        set previous $f
+    }
+    set gains [column $rows 1]
+    set phases [unwrap [column $rows 3]]
+
+    set low [lindex $gains 0]
+    if {$low <= 20.0} {
+        error "measure: $path: loop gain [format %.3g $low] dB at [format %.4g [lindex $freqs 0]] Hz, not above 20 dB"
+    }
+
+    set crossings {}
+    for {set i 1} {$i < [llength $freqs]} {incr i} {
+        set g0 [lindex $gains [expr {$i - 1}]]
+        set g1 [lindex $gains $i]
+        if {($g0 > 0.0) != ($g1 > 0.0)} {
+            lappend crossings $i
+        }
+    }
+    if {[llength $crossings] != 1} {
+        error "measure: $path: [llength $crossings] unity crossings, expected exactly one"
+    }
+
+    # crossing and its phase, linear in log f
+    set i [lindex $crossings 0]
+    set f0 [lindex $freqs [expr {$i - 1}]]
+    set f1 [lindex $freqs $i]
+    set g0 [lindex $gains [expr {$i - 1}]]
+    set g1 [lindex $gains $i]
+    set p0 [lindex $phases [expr {$i - 1}]]
+    set p1 [lindex $phases $i]
+    set t [expr {$g0 / ($g0 - $g1)}]
+    set crossing [expr {$f0 * pow($f1 / $f0, $t)}]
+    set margin [expr {180.0 + $p0 + $t * ($p1 - $p0)}]
+    if {$margin > 180.0} {
+        error "measure: $path: margin [format %.1f $margin] degrees is above 180, so the loop's sign is reversed"
+    }
+    return [dict create pm_deg $margin ugf_hz $crossing]
+}
+
+# the smallest phase margin of several loop-gain files
+proc measure::worst_margin {paths} {
+    if {[llength $paths] == 0} {
+        error "measure: no loops"
+    }
+    set worst ""
+    foreach path $paths {
+        set margin [dict get [phase_margin $path] pm_deg]
+        if {$worst eq "" || $margin < $worst} {
+            set worst $margin
+        }
+    }
+    return $worst
+}

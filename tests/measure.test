@@ -130,4 +130,105 @@ test prints-missing {a figure that was not printed fails} -body {
     measure::printed [measure::read_prints $path] rtest_ohm
 } -returnCodes error -result {measure: rtest_ohm was not printed}
 
+# loop gains of tests/cases/make_loop_cases.tcl: 60 dB with poles at 1 kHz
+# and 1 MHz, and the same with a third pole that turns the margin negative
+proc two_pole_margin {} {
+    set a [expr {1.0 / (1e3 * 1e3 * 1e6 * 1e6)}]
+    set b [expr {1.0 / (1e3 * 1e3) + 1.0 / (1e6 * 1e6)}]
+    set c [expr {1.0 - 1000.0 * 1000.0}]
+    set fc [expr {sqrt((-$b + sqrt($b * $b - 4.0 * $a * $c)) / (2.0 * $a))}]
+    list [expr {180.0 - 180.0 / acos(-1) * (atan($fc / 1e3) + atan($fc / 1e6))}] $fc
+}
+proc three_pole_margin {} {
+    set low 1e3
+    set high 1e8
+    for {set i 0} {$i < 200} {incr i} {
+        set f [expr {sqrt($low * $high)}]
+        set gain [expr {1000.0 / sqrt((1 + pow($f / 1e3, 2)) * (1 + pow($f / 3e5, 2)) * (1 + pow($f / 5e5, 2)))}]
+        if {$gain > 1.0} { set low $f } else { set high $f }
+    }
+    list [expr {180.0 - 180.0 / acos(-1) * (atan($f / 1e3) + atan($f / 3e5) + atan($f / 5e5))}] $f
+}
+
+test margin-two-pole {margin and crossing of the two-pole loop} -body {
+    set result [measure::phase_margin [case loop_two_pole.dat]]
+    lassign [two_pole_margin] pm fc
+    list [near [dict get $result pm_deg] $pm 0.1] [near [dict get $result ugf_hz] $fc [expr {0.005 * $fc}]]
+} -result {1 1}
+
+test margin-two-pole-value {the two-pole loop's margin is near 51.8 degrees} -body {
+    near [dict get [measure::phase_margin [case loop_two_pole.dat]] pm_deg] 51.8 0.2
+} -result 1
+
+test margin-negative {a crossing past -180 degrees, from wrapped phase, reads a negative margin} -body {
+    set result [measure::phase_margin [case loop_three_pole.dat]]
+    lassign [three_pole_margin] pm fc
+    list [expr {$pm < -5.0}] [near [dict get $result pm_deg] $pm 0.1] [near [dict get $result ugf_hz] $fc [expr {0.005 * $fc}]]
+} -result {1 1 1}
+
+test margin-swapped {the loop with its sign swapped fails} -body {
+    measure::phase_margin [case loop_swapped.dat]
+} -returnCodes error -match glob -result {*sign is reversed}
+
+test margin-band-pass {a loop whose sweep starts below its peak, phase leading} -body {
+    set low 1e5
+    set high 1e8
+    for {set i 0} {$i < 200} {incr i} {
+        set f [expr {sqrt($low * $high)}]
+        set x [expr {$f / 3e4}]
+        set gain [expr {150.0 * $x * $x / (1 + $x * $x) / sqrt((1 + pow($f / 3e5, 2)) * (1 + pow($f / 1e6, 2)))}]
+        if {$gain > 1.0} { set low $f } else { set high $f }
+    }
+    set pm [expr {180.0 + 180.0 / acos(-1) * (2.0 * (acos(-1) / 2 - atan($f / 3e4)) - atan($f / 3e5) - atan($f / 1e6))}]
+    set result [measure::phase_margin [case loop_band_pass.dat]]
+    list [near [dict get $result pm_deg] $pm 0.1] [near [dict get $result ugf_hz] $f [expr {0.005 * $f}]] [expr {$pm > 5.0 && $pm < 30.0}]
+} -result {1 1 1}
+
+test margin-resonance {a resonance that lifts the gain back through unity fails} -body {
+    measure::phase_margin [case loop_resonance.dat]
+} -returnCodes error -match glob -result {*3 unity crossings, expected exactly one}
+
+test margin-feedthrough {a loop that crosses unity twice fails} -body {
+    measure::phase_margin [case loop_feedthrough.dat]
+} -returnCodes error -match glob -result {*2 unity crossings, expected exactly one}
+
+test margin-dead-buffer {the output buffer with no bias fails on its gain} -body {
+    measure::phase_margin [case loop_dead_buffer.dat]
+} -returnCodes error -match glob -result {*not above 20 dB}
+
+test margin-no-crossing {a sweep that stops above unity fails} -body {
+    set rows [lrange [measure::read_table [case loop_two_pole.dat] 4] 0 120]
+    set path [makeFile [join [lmap row $rows {join $row " "}] \n] short_loop.dat]
+    measure::phase_margin $path
+} -returnCodes error -match glob -result {*0 unity crossings, expected exactly one}
+
+test margin-garbled {a field that is no number fails} -body {
+    measure::phase_margin [case loop_garbled.dat]
+} -returnCodes error -match glob -result {*not a number: -1.x}
+
+test margin-sweeps {gain and phase on different sweeps fail} -body {
+    measure::phase_margin [case loop_sweeps.dat]
+} -returnCodes error -match glob -result {*different sweeps}
+
+test margin-missing {a missing file fails} -body {
+    measure::phase_margin [case no_such_loop.dat]
+} -returnCodes error -match glob -result {measure: no data file*}
+
+test margin-two-columns {a file with gain alone fails} -body {
+    set path [makeFile "1e1 60\n1e2 59\n" gain_only.dat]
+    measure::phase_margin $path
+} -returnCodes error -match glob -result {*expected at least 4}
+
+test margin-worst-orders {the smaller margin wins in either order} -body {
+    set stable [case loop_two_pole.dat]
+    set unstable [case loop_three_pole.dat]
+    set expected [lindex [three_pole_margin] 0]
+    list [near [measure::worst_margin [list $stable $unstable]] $expected 0.1] \
+        [near [measure::worst_margin [list $unstable $stable]] $expected 0.1]
+} -result {1 1}
+
+test margin-worst-failed {one loop that fails fails the worst} -body {
+    measure::worst_margin [list [case loop_two_pole.dat] [case loop_dead_buffer.dat]]
+} -returnCodes error -match glob -result {*not above 20 dB}
+
 cleanupTests

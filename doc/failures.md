@@ -87,7 +87,7 @@ gives 355 uVrms at tt, 307 at slow and 390 at fast. The larger gate capacitance 
 phase margin to 15 to 24 degrees with 2 pF at the node, and 3 pF brought it back to 44 to 56 degrees
 at tt.
 
-## Passband and deviation from the ideal ladder (unmet)
+## Passband and deviation from the ideal ladder, first netlist
 Each FDNR now has a Q of about 10 at 3 kHz (fdnr bench), where the ladder needs about 100 for the
 ripple and ideal_match rows. Recorded attempts at tt (ac bench, schematic):
 
@@ -97,10 +97,10 @@ ripple and ideal_match rows. Recorded attempts at tt (ac bench, schematic):
 | 59 kHz cancellation, 2 pF, 4/2 mirrors | 3.30 | 4.66 | 2732 | 52.4 | yes |
 | 59 kHz cancellation, 3 pF, 8/4 mirrors | 3.90 | 5.78 | 2648 | 47.9 | yes |
 
-The loss comes from three places, all needed for stability or noise: the node capacitance
+The loss came from three places, all needed for stability or noise: the node capacitance
 (39 mrad at 3 kHz for 2 pF), the TAAs' residual lag (23 mrad each) and the cancellation's
-low-pass. The study above puts any stable FDNR of this topology at these currents well below the
-Q that the ladder needs, so the two rows stay pending until the FDNR or its compensation changes.
+low-pass. These are the three records of the ideal_match row (doc/attempts/ideal_match-1.md to
+-3.md). The revised FDNR below recovers most of the loss.
 
 ## Stopband floor from the bench source
 The first ac bench referred its input source to the IP's vmid pin, so the source's signal current
@@ -119,3 +119,160 @@ body capacitance on the follower's source cut the FDNR loop margins at tt to 6 t
 keep-alive is now a small NMOS (0.42/4) whose gate sits on the cascode bias's degeneration node, a
 few nA with little capacitance: every FDNR node ends within 114 mV of vmid at tt and 165 mV at slow
 for both supply ramps, and the loop margins at tt are back at 32 to 50 degrees.
+
+## Stopband floor from the node capacitors
+With the FDNR node capacitors returned to vmid, their signal current made vmid carry -55 dBV near
+230 kHz and the stopband read 47.9 dB at tt. Returned to avss they read 70.8 dB on the same
+netlist. Every node capacitor now goes to avss.
+
+## Systematic offset of TAA2's output paths
+The PMOS output copy xo2 ran 0.98 % below its diode xu2, because their drains sat at 2.59 V and
+1.75 V. Each TAA2 then put -1.6 nA into the ladder's 17 Mohm, and the four together set out 111 mV
+below vmid. xu2 now has its own cascode at the output cascode's gate, and the NMOS copy xk3 is
+cascoded like the output sink. The systematic output current fell to 6 pA and out sits within
+0.1 mV of vmid at tt (ac bench).
+
+## Follower width and the cancellation residual
+At 0.3 uA the PMOS followers at 2.5/1 left 14 kohm of residual and 38 mrad of lag per TAA at 3 kHz.
+Wider PMOS followers over-cancel the NMOS followers' 1/gm. At 8/1 and 20/1 the FDNRs oscillated
+at tt, and at 5/1 they oscillated at ss and -40 C (kick test of the whole filter, 3 pF node
+capacitors). The PMOS followers are 4/1. Their inversion coefficient is 0.18 to 0.22 (bias bench),
+above the 0.1 that the gm tracking asks for; wider followers were not tried again after the loop
+compensation below was added.
+
+## Keep-alive sinks at 85 C
+The keep-alive sinks had their gate on the cascode bias's degeneration resistor node. That node
+rises with the bias current, so at 85 C the sinks grew from about 3 nA to 40 nA. The extra NMOS
+follower current is not copied from the PMOS side, so the cancellation residual grew from 2 to 20
+kohm and the passband drooped: ripple 3.57 dB at fast against 1.86 at tt. The sinks are now a 1/20
+copy of a diode in the cascode bias (xkd), and the residual moves only from -1.9 to +6.2 kohm for
+a bias of 80 to 120 nA. Ripple at fast fell to 1.51 dB.
+
+## Output cascodes in triode at fast
+The PMOS diode's cascode and the output cascode took their gate from vcp, the follower current
+sources' cascode bias. At fast (85 C, 3.6 V, 1.4 times the typical bias) that put xu2 and xo2 at
+15 mV across, in triode, and Ym fell by 8 %, so every test-mode null read D 17 % low. The output
+side now takes its gate from vco, 0.2 V below vcp through a resistor in the same bias branch; Ym
+is within 1 % at fast.
+
+## Offset under mismatch
+Under mismatch the output sat up to 445 mV from vmid (ac bench, tt, 8 samples on the schematic),
+and one thd sample went to 1.6 V. A TAA's output current at dc is the difference of its two sides'
+follower currents, so each TAA2 put 5.9 nA (one sigma, taa bench) into the ladder's 17 Mohm. The
+resistors that set or copy the side currents are now 1.41 um wide, and the PMOS mirror is 6/2, for
+3.0 nA sigma. The PMOS mirror at 8/4 gave 2.4 nA but cost 7 degrees of FDNR loop margin.
+
+## Start-up latch on a slow ramp
+On a 1 ms supply ramp at tt the filter with the drawn fdnr2 settled with node d2 at -0.56 V. The
+start-up diode stack held the bias core off until avdd reached 2.3 V, and then everything turned on
+within microseconds. The TAAs, still short of headroom to source, pulled d2 below avss; there the
+test bus's NMOS switches, whose gates sit at avss, turned on and held the cluster down. With five
+diodes instead of eight the core starts near 1.9 V and the nodes follow the supply up: the startup
+bench now ends with every node within 2 mV of mid-supply at all three corners on the schematic.
+
+## FDNR passband: three recorded attempts on the revised FDNR
+Each attempt was run at tt on the schematic with `signoff sim signoff/ladder.toml BENCH --corner tt
+--samples 0 --schematic` (ac with its trim search, thd for the gain, noise, power), on a copy of the
+tree holding that attempt's cells and the beta-multiplier bias. Stability was checked by a 20 nA,
+2 us kick into each FDNR node of the whole filter, and for attempt 3 by the loop bench.
+
+| Attempt | ripple_db | ideal_dev_db | stop_db | gain_db | vn_uvrms | power_uw | loops |
+|---|---|---|---|---|---|---|---|
+| 1. audio-band cancellation re-tuned with the node capacitors on avss: followers at 0.3 uA, PMOS follower 4/1, 3 pF at each node | 3.94 | 6.15 | 71.2 | -8.13 | 300 | 70.5 | stable |
+| 2. lead-lag at TAA2's input (r1 2 Mohm with 20 pF across it, r2 8 Mohm to vrf), 5 pF at D2 to D6, 0.2 pF at D8 | 2.96 | 3.55 | 65.9 | -8.23 | 298 | 70.5 | stable |
+| 3. as 2, with 1.5 pF across each signal-path mirror degeneration resistor, and 40 kohm in series with each node capacitor | see below | | | | | | |
+
+Attempt 3 is the design. With 2 pF at every node it read 0.97 dB of ripple and 1.11 dB from the
+ideal ladder, but the loop bench gave only 3 to 13 degrees of margin. The 40 kohm in series with
+the node capacitor puts a zero near the loop's crossover and added about 20 degrees at equal
+capacitance. The node capacitors were then sized for about 45 degrees in the ladder at tt (2.9,
+3.1, 3.8 and 2.5 pF at D2, D4, D6 and D8 on the schematic), which costs the passband. The drawn D2
+then needed 6 pF (below). A lower impedance level (C0 doubled) was studied on the macromodel only
+(analysis/ladder_macro.sp, zs=2). The FDNR's conductance above the TAAs' pole grows as the
+impedance level falls, so for the same loop margin the node capacitors must double. With them
+doubled the macromodel gave 1.70 dB of ripple against 1.54 at the nominal level (lead-lag, 40 kohm
+behind each node capacitor, poles at 10 MHz). The macromodel only tells whether a step response
+diverges, so equal margin was taken from the loop gain and not shown. The PMOS-load TAA was not
+tried.
+
+## FDNR loop margins and the vd pole
+The lead-lag's resistor bodies (about 1.9e-20 F per ohm) put about 0.19 pF on vd, whose resistance
+is set by D at about 1.5 Mohm: a pole near 580 kHz inside the FDNR loop, which cut the margins.
+Halving the lead-lag's impedance gained only 3 degrees and cost 0.7 dB of ripple, so the series
+resistor at the node capacitor is the fix kept.
+
+## vrf's impedance in the stopband
+With the drawn FDNR D2 in the ladder the stopband fell to 66.6 dB near 530 kHz. The TAA2
+references and the lead-lag return to vrf, whose follower had only 0.3 pF of load; 60 pF on vrf
+raised the floor to 74 dB (75.6 dB with the MIM and the follower's compensation raised to 7.9 pF,
+as vmid's). vmid_pm, the worse of vmid's and vrf's margins, reads 65.5 degrees at tt.
+
+## Drawn FDNR D2: the lead-lag capacitor's bottom plate
+The extracted fdnr2 carries 0.21 pF from the lead-lag capacitor's bottom plate (vi) to the
+substrate and 54 fF more on vd. Its conductance at 417 kHz fell from 32 to 3.7 uS, the stopband
+from 80.8 to 66.6 dB (before the vrf capacitor) and the ripple from 1.94 to 2.38 dB at tt. The
+schematic of the other three FDNRs does not carry this capacitance.
+
+## Drawn FDNR D2: loop margin
+With the node capacitor of the schematic (2.9 pF) the extracted fdnr2 had 13.5 degrees of loop
+margin in the ladder at tt, 9 in the test connection, and 10.5 and 5.5 at fast, where the stopband
+fell to 57 dB at 550 kHz. Besides the lead-lag capacitor's bottom plate, the extraction shows the
+two TAAs' Cs plates coupled (44 fF from TAA1's x2 to TAA2's x2), because both Cs share one
+common-centroid array. The drawn D2's node capacitor is now 6 pF: 39.7 degrees at tt, 36.1 at
+fast, stopband 73.0 and 71.9 dB, at a cost of ripple (3.3 dB at tt against 1.9 with the schematic
+D2). Separate Cs arrays for the two TAAs, with the lead-lag capacitor's bottom plate on the
+lower-impedance side, are the next layout step.
+
+## Layout script
+- Writing the TAA's GDS before fdnr2's in one Magic session left the resistors without their
+  implant layers in the second file, so LVS saw res_generic_po and KLayout reported urpm.1a. Only
+  fdnr2's GDS is written, once.
+- Tcl's integer division placed pieces 0.5 um off and caused n-well spacing errors.
+- Folded resistors with off-grid lengths drew slivers (poly.9, poly.1a); segment lengths are
+  rounded to 0.01 um.
+- Folded resistors extract longer than drawn (81.59 um for 80); each segment is cut by 1.2 um plus
+  0.129 um per bend.
+- Floating dummy MIMs made the extracted operating point singular and D came out with the wrong
+  sign; every dummy is tied to avss.
+- Magic counts the metal 4 over metal 3 inside a MIM as wiring, 1.1 pF across each Cs, which put
+  D at +10.6 % at tt. The top-plate contact now covers 10 % of each unit, and D reads +2.8 %.
+- The 1.41 um resistors are drawn as two series halves in common centroid. Their inner nodes
+  connect only to resistor bodies, and there the operating point's first Newton pass drove the
+  kit resistor's voltage coefficient into overflow, so the ac bench at tt lost every row. The
+  benches now start the operating point with gmin stepping (.option noopiter in benches/dut.inc
+  and benches/fdnr_d.sp). With 45 um segments the faulted fdnr_d run overflowed the same way; the
+  segments are 40 um, which passed, but with no margin that was shown.
+- A deep n-well 2.5 um from a PMOS group's n-well broke nwell.7 (4.5 um); the isolated-well group
+  sits at its row's end.
+
+## Bias
+- The start-up device gated from the core's NMOS gate out-pulled the diode stack at slow, and the
+  operating point settled with the core at 12 pA. It is gated from the sink gate vbn.
+- With gmin at 1e-15 the bias bench's operating point failed at slow and fell back to a transient
+  one (outputs 32 nA against a 67 nA core). The bench keeps the default gmin and cross-checks its
+  currents.
+- The slope factor read as 1 + gmbs/gm gave gm n UT/I of 0.67 in deep weak inversion, because the
+  kit's nfet slope factor is about 2.2. n is read from the device's own gm/I at a hundredth of its
+  current.
+- 32 um2 sink devices gave a 2.2 % sigma spread across the outputs; 128 um2 gives 1.2 %.
+- On a 1 ms ramp the trapezoidal rule threw vmid to -0.87 V in one 5 us step at slow. The
+  start-up step is held to 1 us.
+- With the supply at 0 V the start-up bench's operating point converged at slow to a false state
+  with 79 mA in avdd. The run starts from all nodes at 0 V.
+
+## Benches
+- The buffer bench's margin, 180 degrees plus the phase at the crossing with no other check,
+  passed a buffer with its tail current at zero at 239 degrees. The margin is now measured by
+  measure::phase_margin, which requires over 20 dB at the lowest frequency and exactly one
+  crossing, and the dead buffer is a unit test case.
+- A first version of that proc rejected loops whose phase at the lowest frequency was beyond 90
+  degrees, which hid the unstable D8 test loop. It now follows the phase from the first point and
+  rejects only margins above 180 degrees.
+- A .nodeset line that names only missing nodes aborts an ngspice run; the loop bench renames its
+  nodesets to the opened cell's nets.
+- The test-mode bench's lone Rtest fell out of step with the mux's 4 Mohm and D read +219 %.
+- ngspice resets every alter on reset, so the ac bench's trim search first ran its test-mode
+  sweeps with the filter input still driven and picked code 2 at tt. The sources are set again
+  after each reset.
+- ngspice does not expand a variable name built from a loop variable ($rt{$n}); the fdnr bench
+  spells out each FDNR.

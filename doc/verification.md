@@ -27,41 +27,87 @@ The last whole CI run (.ci/run on a clean clone, 8 cores) took 8 min 25 s and en
 
 The whole CI run's time is printed by .ci/run.
 
-## FDNR stability study
+## FDNR macromodel study
 
-Before the transistor search, the ladder was solved with ideal-element FDNR macromodels in numpy
-(not part of the project): Ym = 2 s Cs / (1 + s Cs Rs) with one or two more mirror poles per TAA,
-0.1 pF at vd and 0.3 pF at each FDNR node, and the closed-loop poles taken as the eigenvalues of
-the whole network. With no extra pole the ladder is stable. With one mirror pole per TAA at 5, 10
-or 20 MHz it has right-half-plane poles at 10 to 60 MHz for every Rs from 5 to 80 kohm, and the
-plain 7 uS follower version with two 2 MHz mirror poles oscillates near 1.3 MHz. Only about 20 pF
-at each node made that version stable, with over 10 dB of ripple. The same study gives the
-passband cost of FDNR loss at 3 kHz: 5 mrad gives 0.65 dB of ripple and 0.25 dB from the ideal
-ladder, 10 mrad 0.88 and 0.50 dB, 20 mrad 1.28 and 1.0 dB.
+analysis/ladder_macro.sp holds the ladder at the element values of the architecture with each FDNR
+built from two TAA macromodels: the followers' 1/gm in series with Cs, the NMOS follower's
+cancellation through a low-pass at fc, two parasitic poles at f_x on the output current, the node
+capacitor behind Rz, vd's capacitance and the kit resistors' own capacitance (1.9e-20 F per ohm,
+half at each end), and the lead-lag at TAA2's input. `make macro` runs it at f_x of 2, 5, 10 and 20
+MHz, with study values in ARGS as name=value. Each run also takes a 10 mV input step and reports
+whether the response diverges. These figures are from the model, not from transistors.
 
-On the transistors, one FDNR in the test connection was kicked by a 20 nA pulse and its movement
-read 20 to 40 us later, for each compensation tried (doc/failures.md). The ladder connection is the
-loop bench.
+| Case (make macro ARGS=...) | f_x (MHz) | ripple_db | ideal_dev_db | stop_db | step |
+|---|---|---|---|---|---|
+| default: lead-lag, Cn 3 pF behind 40 kohm, gm 5 and 5.4 uS, fc 59 kHz | 2 | 1.55 | 1.71 | 91.2 | diverges |
+| | 5 | 1.54 | 1.71 | 92.7 | settles |
+| | 10 | 1.54 | 1.71 | 93.1 | settles |
+| | 20 | 1.54 | 1.71 | 93.3 | settles |
+| lead=0 rz=1: node capacitor alone | 2 and 5 | 3.53, 3.49 | 5.07, 4.90 | 78.5, 80.4 | diverges |
+| | 10 and 20 | 3.47, 3.46 | 4.84, 4.81 | 81.0, 81.3 | settles |
+| zs=2 cn=6p: impedance level halved, node capacitor doubled | 5 to 20 | 1.69 to 1.70 | 1.82 | 90.5 to 91.2 | settles |
+
+With a perfect cancellation and no node capacitor the model diverges at every f_x, and with the
+node capacitor alone it needs poles at 10 MHz or more. The lead-lag takes ripple from 3.5 to 1.5 dB,
+and the resistor behind the node capacitor lets poles at 5 MHz settle. On the transistors the
+taa bench reads 15 degrees of excess phase in Ym at 1 MHz and 40 to 50 degrees at 3 MHz, more
+than two poles at 10 MHz give, which is why the transistor netlist needs larger node capacitors
+than the model's 3 pF.
+
+On the transistors, each compensation was first checked by a 20 nA, 2 us current kick into each
+FDNR node of the whole filter, run in plain ngspice at tt (and ss, ff with nominal passives), and
+the final one by the loop bench on the top cell.
 
 ## Crossings
 
-The level shifter was run at ss, -40 C, avdd 3.6 V, vddl 1.62 V (delays 1.93 and 4.44 ns) and
-still switched at vddl 1.10 V there, and at fs down to about 1.13 V. These runs used scratch copies
-of benches/lshift.sp. The other crossings of the specification (slow and cold with low passives,
-fast and hot at 3.15 V, passives against transistors) have not been run yet and are listed in
-signoff/pending.
+analysis/crossings.toml holds the crossings of the specification's ranges as corners, and `make
+crossings` runs each block's shortest bench at each of them on the schematic (fdnr2 included). The
+figures below are from that run of this revision's netlist; a blank cell is a run that gave no
+value.
+
+| Bench, figure | slow, -40 C, low passives | fast, 85 C, high passives | fast, 85 C, 3.15 V | sf, tt passives | fs, tt passives |
+|---|---|---|---|---|---|
+| taa, smallest saturation margin (mV) | -54 | 22 | 36 | 6 | 82 |
+| taa, Ym phase at 3 kHz (mrad) | -26 | -35 | -32 | -30 | -30 |
+| bias, output current (nA) | 90.2 | 104.5 | 117.1 | 99.4 | 99.8 |
+| bias, gm Rb NMOS / PMOS follower | 6.74 / 6.38 | 6.97 / 6.98 | 6.81 / 6.73 | 6.95 / 6.73 | 6.82 / 6.78 |
+| buffer, phase margin (deg) | 69.0 | 74.8 | 69.7 | 71.1 | 72.2 |
+| vmid, output impedance at 5 kHz (kohm) | 8.8 | 19.7 | 17.9 | 14.4 | 13.3 |
+| lshift, rise and fall delay (ns) | 1.71, 4.88 | 0.76, 3.45 | 1.29, 4.45 | 0.88, 4.20 | 1.56, 4.26 |
+| ac, trim code | 3 | 0 | 1 | | 1 |
+| ac, ripple (dB) | 2.47 | 1.75 | 2.14 | | 2.06 |
+| ac, f-3dB (Hz) | 3223 | 2597 | 2972 | | 2963 |
+| ac, stopband (dB) | 80.5 | 81.0 | 81.3 | | 81.1 |
+| loop, FDNR margins in the ladder (deg) | 36 to 41 | 31 to 35 | 33 to 37 | | 32 to 37 |
+| loop, margins in the test connection (deg) | 32 to 44 | 27 to 39 | 29 to 41 | | 28 to 41 |
+
+At sf the whole filter does not reach its operating point: the ac bench stops with out off
+mid-supply and the loop bench reads a supply current of -1.2 mA, a false operating point. This
+crossing is listed in signoff/pending and not mended. The TAA's saturation margin misses its 50 mV
+at the slow-cold, fast-hot and sf crossings, as it does at the locked slow and fast corners. The
+trim codes follow the passives as intended (code 3 with low passives, code 0 with high ones).
+
+The level shifter was also run at ss, -40 C, avdd 3.6 V, vddl 1.62 V (delays 1.93 and 4.44 ns) on
+the first netlist and still switched at vddl 1.10 V there, and at fs down to about 1.13 V. Those
+runs used scratch copies of benches/lshift.sp.
 
 ## Not run
 
-- Mismatch outside what the locked rows ask for, and any mismatch of the block benches.
+- Mismatch outside what the locked rows ask for, except the taa bench's own eight samples at tt
+  (output offset 3.0 nA sigma) and eight ac samples at tt on the schematic.
 - The bias core's own loop stability in AC (only its start-up transients at three corners).
-- Known-answer tests for the block benches' own arithmetic (benches/taa.sp, fdnr.sp, loop.sp,
-  bias.sp, buffer.sp, vmid.sp, lshift.sp). The loop bench checks its margin measurement on a known
-  loop inside the deck (51.8 degrees at 786 kHz), and stops if that is off.
+- Known-answer tests for the block benches' own arithmetic (benches/taa.sp, fdnr.sp, bias.sp,
+  vmid_signal.sp, lshift.sp). The loop-gain benches (buffer, vmid, loop) measure their margins with
+  measure::phase_margin, which has its own tests in tests/measure.test.
+- The TAA with PMOS loads (the quad flipped), one of the candidates for the FDNR passband.
+- The isolated p-wells' junction capacitance is not in the TAA schematic, and whether Magic's
+  extraction of fdnr2 carries it was not checked.
 
 ## Numerical failures in the kit's resistor model
 
-Some mismatch samples (and the test-mode bench at slow) stop with ngspice errors of the form
-"1.6e239, 2 out of range for ^". The operating point drives a res_xhigh_po body through its
-voltage-coefficient expression into overflow before it converges. These runs give no value and
-their rows stay in signoff/pending; no run was repeated with other seeds or options to hide them.
+Some mismatch samples and the test-mode bench at slow used to stop with ngspice errors of the form
+"1.6e239, 2 out of range for ^": the operating point drove a res_xhigh_po body through its
+voltage-coefficient expression into overflow before it converged. benches/fixture.inc now sets
+nodesets at the known DC levels (the top-level nets, each FDNR's node and vd, and the Rbleed
+chain). With them three testmode samples at tt that had overflowed ran to the end; the circuit is
+unchanged.
