@@ -154,7 +154,7 @@ plan.
      - res_xhigh_po's voltage coefficient overflowed during some operating points, so testmode at slow and some mismatch samples gave no value
      - blocks d rows under mismatch
      - Nodesets at the known DC levels in benches/fixture.inc
-     - d2 to d8, d_mismatch and thd_mismatch rows; the rf2_length fault
+     - d2 to d8, d_mismatch and thd_mismatch rows; the rf4_length fault
    * - R21
      - A lead-lag of kit resistors puts their body capacitance on vd and TAA2's input
      - blocks ripple

@@ -45,8 +45,8 @@ came out at about 0.65 of the width ratio. The output buffer draws 1.89 uA inste
 The first FDNR generator and loop bench sized res_xhigh_po_0p35 from 2000 ohm/sq, which ignores the
 narrow body's width loss in the kit's model (7376 ohm per um of length at w = 0.35, not 5714), so
 every RF and the bench ladder came out 29 % high. cells/make_fdnr.tcl and benches/loop.sp now use
-the model's own body and head resistance. The planted fault tests/faults/rf2_length.patch repeats
-this slip on RF2 and the test-mode bench catches it (d2_err_pct 23 % at tt).
+the model's own body and head resistance. The planted fault tests/faults/rf4_length.patch repeats
+this slip on RF4, and the test-mode bench catches it on row d4.
 
 ## TAA over-cancelled with equal followers
 With both followers at 20/1 the series residual of the follower quad was -23.6 kohm, Ym led by

@@ -1,31 +1,35 @@
 # Verification outside CI
 
-CI runs `make test`: the unit tests of the project's measurements (tests/all.tcl), then
-`signoff run signoff/ladder.toml`, which simulates every bench at tt, slow and fast and the
-mismatch samples that the rows ask for. This page records what was run by hand besides, and what
+CI runs `make test`: the unit tests of the project's measurements (tests/all.tcl), the layout of
+fdnr2 (`make layout`), then `signoff run` on signoff/ladder.toml, which simulates every bench at
+tt, slow and fast and the mismatch samples that the rows ask for, with fdnr2 extracted, and on
+signoff/fdnr.toml, which checks the drawn fdnr2 alone. This page records what was run by hand besides, and what
 was not run.
 
 ## Bench CPU time
 
 Each figure is the wall time of one `signoff sim signoff/ladder.toml BENCH --corner tt --samples 0`
-on one ngspice thread, on the netlist named.
+on one ngspice thread, on this revision's netlist with the drawn fdnr2, rounded; other runs shared
+the 8 cores at the time, so they are upper bounds.
 
-| Bench | Time (s) | Netlist |
+| Bench | Time (s) | Runs in CI |
 |---|---|---|
-| ac | 10 | first stable netlist (59 kHz cancellation, 2 pF) |
-| thd | 89 | first stable netlist |
-| noise | 31 | netlist with 8/4 NMOS mirrors |
-| power | 7 | first stable netlist |
-| step | 66 | first stable netlist |
-| startup (both ramps) | 20 | netlist with the keep-alive sinks |
-| testmode | 15 | first stable netlist |
-| loop | 214 | netlist with 8/4 NMOS mirrors and 3 pF |
-| taa, fdnr, vmid, buffer, lshift | 2 to 4 each | final block netlists |
-| bias | 19 | final |
+| ac (four test-mode sweeps for the trim, then the response) | 35 | 3 corners and 10 samples |
+| thd | 80 | 3 corners and 8 samples |
+| noise | 60 | 3 corners |
+| testmode | 40 | 3 corners and 10 samples |
+| loop (seven loops opened, then a ring transient) | 150 at tt, 270 at slow | 3 corners |
+| startup, 1 us and 1 ms ramps | 30 and 170 | 3 corners |
+| step | 60 | 3 corners |
+| power | 10 | tt |
+| vmid_signal, buffer, vmid | 15 each | 3 corners |
+| taa | 30 | 3 corners |
+| bias | 40 | 3 corners |
+| fdnr (not used by a row) | 120 | none |
+| fdnr_d in signoff/fdnr.toml, extracted | 10 | 3 corners |
 
-The last whole CI run (.ci/run on a clean clone, 8 cores) took 8 min 25 s and ended SIGNOFF OPEN.
-
-The whole CI run's time is printed by .ci/run.
+A whole `signoff run signoff/ladder.toml` in the working tree took 9 min 43 s on 8 cores. The whole
+CI run's time is printed by .ci/run.
 
 ## FDNR macromodel study
 
