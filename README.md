@@ -63,37 +63,45 @@ doc/failures.md).
 
 ![AC response at tt beside the ideal ladder](doc/ac_tt.png)
 
+Figures from the CI run of this revision (`signoff run signoff/ladder.toml`, on a clean clone),
+with FDNR D2 simulated from its extracted layout and the other blocks from their schematics. tt is
+3.3 V and 27 C, slow is ss, 3.15 V, -40 C with high passives, and fast is ff, 3.6 V, 85 C with low
+passives. The ac bench picks its own trim code from the test-mode nulls (codes 1, 0 and 3). Every
+row not met stands in signoff/pending, and the mismatch samples are in the run's
+build/signoff/ladder/report.json.
 
-Figures at tt (3.3 V, 27 C) from `signoff sim signoff/ladder.toml BENCH --corner tt --samples 0` on
-this revision's schematic (no layout is extracted yet). The corners, the mismatch samples and the
-verdict of every row are in the CI run's report (build/signoff/ladder/report.json), and every row
-that is not met stands in signoff/pending.
+| Row | Limit | tt | slow | fast | Bench |
+|---|---|---|---|---|---|
+| Passband ripple, 20 Hz to 0.9 f-3dB | at most 1.0 dB | 3.31, not met | 3.24, not met | 3.58, not met | ac |
+| f-3dB | 2.3 to 3.9 kHz | 2888 Hz | 2496 Hz | 3168 Hz | ac |
+| Stopband, 1.8 f-3dB to 1 MHz | at least 70 dB | 73.0 dB | 71.8 dB | 71.9 dB | ac |
+| Deviation from the ideal ladder | at most 0.5 dB | 3.86 dB, out of reach | | | ac |
+| THD, 1 kHz, 400 mVpp | at most 1 % | 0.031 % | 0.045 % | 0.017 % | thd |
+| Gain at 1 kHz | -7.0 to -5.0 dB | -8.28, not met | -8.29, not met | -8.24, not met | thd |
+| Output offset, untrimmed | reported | -0.05 mV | -0.22 mV | 1.21 mV | thd |
+| Output noise, 20 Hz to 3 kHz | at most 400 uVrms | 293 | 248 | 330 | noise |
+| Supply power, test mode off | at most 80 uW | 70.7 uW | | | power |
+| D2 to D8 from the test-mode null | within 10 % | -1.5 to 0.4 % | -1.1 to 1.7 % | -2.9 to -1.4 % | testmode |
+| Output buffer phase margin | at least 50 deg | 71.7 | 79.9 | 64.6 | buffer |
+| vmid and vrf follower phase margin | at least 50 deg | 65.5 | 66.0 | 65.2 | vmid |
+| Output movement 20 to 25 ms after a step | at most 1 mVpp | 0 | 0 | 0 | step |
+| Reference start-up, 1 us and 1 ms ramps | at most 1500 us | 0.88, 556 us | 0.89, 652 us | 0.82, 426 us | startup |
+| Reference current | at least 10 nA | 95.6 nA | 65.0 nA | 133 nA | startup |
+| FDNR loop margins in the ladder, D2 to D6 (own rows) | at least 45 deg | 39.7 to 44.9, not met | 43.1 to 49.6 | 36.1 to 41.9, not met | loop |
+| FDNR loop margins in the test connection (own rows) | at least 45 deg | 36.7 to 48.5, not met | 40.3 to 53.1 | 32.7 to 45.0, not met | loop |
+| FDNR ring after a ladder step (own row) | at most 1 mVpp | 0.48 | 0.38 | 0.54 | loop |
+| TAA saturation margin over its input range (own row) | at least 50 mV | 110 mV | -45 mV, not met | 43 mV, not met | taa |
 
-| Row | Limit | tt | Bench |
-|---|---|---|---|
-| Passband ripple, 20 Hz to 0.9 f-3dB | at most 1.0 dB | 3.97 dB, not met | ac |
-| f-3dB | 2.3 to 3.9 kHz | 2.61 kHz | ac |
-| Stopband, 1.8 f-3dB to 1 MHz | at least 70 dB | 47.9 dB, not met | ac |
-| Deviation from the ideal ladder | at most 0.5 dB | 6.1 dB, not met | ac |
-| THD, 1 kHz, 400 mVpp | at most 1 % | 0.055 % | thd |
-| Gain at 1 kHz | -7.0 to -5.0 dB | -8.14 dB, not met | thd |
-| Output offset, untrimmed | reported | -111 mV | thd |
-| Output noise, 20 Hz to 3 kHz | at most 400 uVrms | 355 uVrms | noise |
-| Supply power, test mode off | at most 80 uW | 65.0 uW | power |
-| D2 to D8 from the test-mode null | within 10 % | -0.9 to -1.7 % | testmode |
-| Output buffer phase margin | at least 50 deg | 71.7 deg | buffer |
-| vmid and vrf follower phase margin | at least 50 deg | 68.9 deg | vmid |
-| Output movement 20 to 25 ms after a step | at most 1 mVpp | 0 mVpp | step |
-| Reference start-up, 1 us and 1 ms ramps | at most 1500 us | 0.84 and 551 us | startup |
-| Reference current | at least 10 nA | 288 nA | startup |
-| FDNR loop phase margins, ladder and test path | at least 45 deg (own rows) | 32 to 50 deg, not met | loop |
-| FDNR ring after a ladder step | at most 1 mVpp (own row) | 0.55 mVpp | loop |
+Under mismatch (ten or eight samples at tt) the stopband, f-3dB, THD and D rows are met, and the
+output offset spans -346 to +382 mV (mean and 3 sigma), from the TAAs' output currents into the
+ladder's 17 Mohm.
+The drawn D2 alone (signoff/fdnr.toml) is DRC and LVS clean, 217,000 um2, with its D at 1 kHz
++2.9 % from 4 Cs^2 Rt at tt.
 
-The FDNRs are the cause of every passband row that is missed. Their loops close through the ladder
-with a gain that rises as the square of frequency, and they are stable only with 3 pF at each FDNR
-node and with the followers' gm cancellation limited to 59 kHz. That leaves each FDNR with a Q of
-about 10 at 3 kHz, where the ladder needs about 100. The sequencer, the Verilog-A model, the
-layout, the production procedure and the trim search are not built yet.
+The passband rows are missed because each FDNR carries a node capacitor for loop margin, and that
+capacitor is FDNR loss. With the schematic D2 (2.9 pF) the ripple is 1.94 dB at tt; the drawn D2
+needs 6 pF because its extracted capacitance cost 30 degrees of margin (doc/failures.md). The
+sequencer, the Verilog-A model, the production procedure and the datasheet are not built yet.
 
 ## Sign-off and commands
 

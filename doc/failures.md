@@ -44,7 +44,7 @@ came out at about 0.65 of the width ratio. The output buffer draws 1.89 uA inste
 ## RF and ladder lengths from the nominal sheet resistance
 The first FDNR generator and loop bench sized res_xhigh_po_0p35 from 2000 ohm/sq, which ignores the
 narrow body's width loss in the kit's model (7376 ohm per um of length at w = 0.35, not 5714), so
-every RF and the bench ladder came out 29 % high. cells/make_fdnr.tcl and benches/loop.sp now use
+every RF and the bench ladder came out 29 % high. cells/make_fdnr.tcl now uses
 the model's own body and head resistance. The planted fault tests/faults/rf4_length.patch repeats
 this slip on RF4, and the test-mode bench catches it on row d4.
 

@@ -28,8 +28,10 @@ the 8 cores at the time, so they are upper bounds.
 | fdnr (not used by a row) | 120 | none |
 | fdnr_d in signoff/fdnr.toml, extracted | 10 | 3 corners |
 
-A whole `signoff run signoff/ladder.toml` in the working tree took 9 min 43 s on 8 cores. The whole
-CI run's time is printed by .ci/run.
+A whole `signoff run signoff/ladder.toml` in the working tree took 9 min 43 s on 8 cores. The last
+whole CI run (.ci/run on a clean clone, 8 cores: unit tests, layout, both configurations) took
+640 s and ended SIGNOFF PASS for signoff/fdnr.toml and SIGNOFF OPEN for signoff/ladder.toml, with
+everything that failed on the pending list and the three planted faults caught.
 
 ## FDNR macromodel study
 
