@@ -26,12 +26,18 @@ signoff: deps layout
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
-# the ladder's ac response at typical beside the ideal ladder; sim exits non-zero on a missed
-# row, so the plot goes on where the run wrote its data (the run folder starts empty)
+# the ladder's ac response at the three corners beside the ideal ladder, the passband in detail,
+# and the output noise density at tt; sim exits non-zero on a missed row, so the plots go on
+# where the run wrote its data (the run folders start empty)
 ac-plot: deps
-	-$(SIGNOFF) sim signoff/ladder.toml ac --corner tt --samples 0
-	test -s $(SIM).ac/spec/ac/tt/ac.dat
-	gnuplot -e "data='$(SIM).ac/spec/ac/tt/ac.dat'; out='doc/ac_tt.png'" doc/ac.gp
+	-$(SIGNOFF) sim signoff/ladder.toml ac --corner tt,slow,fast --samples 0
+	for corner in tt slow fast; do test -s $(SIM).ac/spec/ac/$$corner/ac.dat; done
+	gnuplot -e "tt='$(SIM).ac/spec/ac/tt/ac.dat'; slow='$(SIM).ac/spec/ac/slow/ac.dat'; \
+	    fast='$(SIM).ac/spec/ac/fast/ac.dat'; out='doc/ac_corners.png'; \
+	    passband='doc/passband.png'" doc/ac.gp
+	-$(SIGNOFF) sim signoff/ladder.toml noise --corner tt
+	test -s $(SIM).noise/spec/noise/tt/onoise.dat
+	gnuplot -e "data='$(SIM).noise/spec/noise/tt/onoise.dat'; out='doc/noise_tt.png'" doc/noise.gp
 
 cases:
 	tclsh tests/cases/make_cases.tcl

@@ -8,7 +8,8 @@ xdut ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 avddc 0 bias
 * one taa on output 0, inputs and output at mid-supply
 vhalf half 0 {vdd/2}
 vm0 tib ib0 0
-xtaa half half half tib avdd 0 taa
+xtaa half half half tib avdd 0 a1 a2 taa
+xwells a1 a2 avdd wells
 iweak avdd tib dc 0
 
 * the other taa inputs: 8/4 pmos diode over 612 um of res_xhigh_po

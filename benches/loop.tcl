@@ -113,7 +113,7 @@ proc replica {number} {
         if {![dict exists $::cells taa] || [llength $users] == 0} {
             error "loop: the sense port of $cell drives [llength $users] devices and no taa cell is there to copy"
         }
-        set words {xtaa1 sense vmid vd ib1 avdd avss taa}
+        set words {xtaa1 sense vmid vd ib1 avdd avss a11 a12 taa}
     }
     set text ""
     set out {}
@@ -127,6 +127,10 @@ proc replica {number} {
             ib* {
                 lappend out replica_bias_$node
                 append text "ireplica_$node replica_bias_$node 0 100n\n"
+            }
+            a1? {
+                # follower wells float with their followers' sources
+                lappend out replica_${node}_$word
             }
             default {
                 incr count

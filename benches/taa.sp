@@ -19,7 +19,8 @@ ru8 avdd u8 1meg
 ru9 avdd u9 1meg
 ru10 avdd u10 1meg
 vtaa avdd avddt 0
-xdut inp inn out ib avddt 0 taa
+xdut inp inn out ib avddt 0 a1 a2 taa
+xwells a1 a2 avddt wells
 
 * output current as a voltage, 1 V per uA, for .noise
 hout iout 0 vout 1e6

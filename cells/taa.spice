@@ -1,4 +1,8 @@
-.subckt taa inp inn out ib avdd avss
+.subckt taa inp inn out ib avdd avss a1 a2
+
+* a1 and a2 are also the follower p-wells; the cell above places their junctions to the
+* deep n-well (cells/wells.spice), because the drawn fdnr2 is compared with a schematic that
+* has none: magic extracts no p-well to deep n-well junction
 
 * bias input, 100 nA at tt into the bias block
 xpb ib ib pb avdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58

@@ -1,4 +1,5 @@
-# ac response of the filter beside the ideal ladder; data and out from -e
+# ac response at the three corners beside the ideal ladder, and the passband in detail;
+# tt, slow, fast and out come from -e
 set terminal pngcairo size 720,420 font ",10"
 set output out
 set logscale x
@@ -8,5 +9,13 @@ set grid
 set xlabel "frequency (Hz)"
 set ylabel "gain (dB)"
 set key bottom left
-plot data using 1:2 with lines lw 2 title "transistors, tt", \
-     data using 3:4 with lines dt 2 lw 1.5 title "ideal element-value ladder"
+plot tt using 1:2 with lines lw 2 title "transistors, tt", \
+     slow using 1:2 with lines lw 1.5 title "transistors, slow", \
+     fast using 1:2 with lines lw 1.5 title "transistors, fast", \
+     tt using 3:4 with lines dt 2 lw 1.5 lc rgb "black" title "ideal element-value ladder"
+
+set output passband
+set xrange [20:5000]
+set yrange [-14:-4]
+set key bottom left
+replot

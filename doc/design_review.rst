@@ -143,7 +143,7 @@ plan.
    * - R18
      - 88 NMOS bodies off avss would each need an isolated p-well, with no well junction in the schematic
      - degrades layout
-     - Only each TAA's input followers (and the multiplier's wide device) sit in isolated p-wells; every other NMOS body is avss. The well junction capacitance is not in the schematic yet (listed in signoff/pending)
+     - Only each TAA's input followers (and the multiplier's wide device) sit in isolated p-wells; every other NMOS body is avss. Their well junctions are in the schematic (cells/wells.spice), except in the drawn fdnr2, whose LVS admits none
      - LVS of the drawn fdnr2 (signoff/fdnr.toml)
    * - R19
      - TAA2's two output paths ran at unequal drain voltages: out 111 mV below vmid

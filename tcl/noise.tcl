@@ -322,7 +322,7 @@ proc noise::run {config} {
         }
     }
 
-    set noiselog [ngspice $dir noise_run "noise with corrections\n$includes\n$fixture\n$twins\n.control\nset num_threads=1\nset sqrnoise\nnoise v($output) $input dec 20 $fstart $fstop 1\nsetplot noise2\nprint all\n.endc\n.end"]
+    set noiselog [ngspice $dir noise_run "noise with corrections\n$includes\n$fixture\n$twins\n.control\nset num_threads=1\nset sqrnoise\nnoise v($output) $input dec 20 $fstart $fstop 1\nsetplot noise1\nwrdata onoise.dat onoise_spectrum\nsetplot noise2\nprint all\n.endc\n.end"]
     set result [combine [measure::read_prints $noiselog] $replaced]
     dict set result resistors [llength $resistors]
     dict set result switches [llength $replaced]

@@ -223,6 +223,26 @@ fast, stopband 73.0 and 71.9 dB, at a cost of ripple (3.3 dB at tt against 1.9 w
 D2). Separate Cs arrays for the two TAAs, with the lead-lag capacitor's bottom plate on the
 lower-impedance side, are the next layout step.
 
+## Well junctions from the kit's diode model
+
+- With the kit's pw2dn diode on the follower wells, the bias bench read 9.6 uA in a follower
+  biased at 0.3 uA. A lone diode at 2.5 V of reverse bias showed the cause: its terminal current
+  came in steps of 7.6 uA (2^-17 A) for some areas, with no current at the other terminal. Its
+  series resistance scales to about 1e-10 ohm under the kit's scale option, and the matrix loses
+  the precision of every current through it. cells/wells.spice gives the junctions as fixed
+  capacitances from the same model's cj and cjsw at the typical bias.
+- The kit's diode in the TAA schematic failed LVS of the drawn fdnr2, since Magic extracts no
+  p-well to deep n-well junction. The TAA brings its wells out as ports, and the FDNR cells that
+  are not drawn hang the junctions on them.
+- With the junctions in, the loop bench at tt read 30.4 and 28.7 degrees for D4 and D6 in the
+  ladder (44.9 and 43.6 before) and 20 to 27 degrees at fast. The loops cross near 2.2 MHz, and
+  the 50 and 35 fF put a pole near 30 MHz on each of the four follower sources in the loop.
+  The node capacitors of D4, D6 and D8 went up 1.6 times, to 5.0, 6.1 and 4.0 pF: 46.6, 40.8 and
+  57.7 degrees at tt (D4 and D6 in the ladder, D8 in the test connection), with the ripple at tt
+  up from 3.31 to 4.23 dB and the gain at 1 kHz from -8.28 to -8.97 dB (ac bench, tt, extracted
+  D2). The drawn D2 keeps 6 pF, and its extracted netlist has no well junction, so its margin in
+  silicon is expected below the simulated 39.7 degrees.
+
 ## Layout script
 - Writing the TAA's GDS before fdnr2's in one Magic session left the resistors without their
   implant layers in the second file, so LVS saw res_generic_po and KLayout reported urpm.1a. Only

@@ -106,8 +106,13 @@ runs used scratch copies of benches/lshift.sp.
   vmid_signal.sp, lshift.sp). The loop-gain benches (buffer, vmid, loop) measure their margins with
   measure::phase_margin, which has its own tests in tests/measure.test.
 - The TAA with PMOS loads (the quad flipped), one of the candidates for the FDNR passband.
-- The isolated p-wells' junction capacitance is not in the TAA schematic, and whether Magic's
-  extraction of fdnr2 carries it was not checked.
+- The extracted D2 has no p-well to deep n-well junction on its four follower wells: Magic
+  extracts none, and the LVS of fdnr2 (signoff/fdnr.toml) refuses a junction element in its
+  schematic. The schematic D4, D6 and D8 and the taa and bias benches carry it through
+  cells/wells.spice (50 and 35 fF a TAA, fixed at the typical bias). Against 24 pF of Cs on the
+  same nodes it puts a pole near 30 MHz. With it the ac bench at tt (`signoff sim
+  signoff/ladder.toml ac --corner tt`, extracted D2) read ripple 3.31 dB, f-3dB 2887 Hz and
+  stopband 73.0 dB, against 3.31 dB, 2888 Hz and 73.0 dB in the CI run before it.
 
 ## Numerical failures in the kit's resistor model
 
