@@ -11,6 +11,12 @@ deps:
 	@command -v ngspice >/dev/null || { echo "ngspice is missing"; exit 1; }
 	@command -v $(SIGNOFF) >/dev/null || { echo "$(SIGNOFF) is missing"; exit 1; }
 	@command -v magic >/dev/null || { echo "magic is missing"; exit 1; }
+	@command -v klayout >/dev/null || { echo "klayout is missing"; exit 1; }
+	@command -v openvaf >/dev/null || { echo "openvaf is missing: the TAA model cannot be compiled"; exit 1; }
+	@command -v iverilog >/dev/null && command -v vvp >/dev/null || { echo "Icarus Verilog (iverilog, vvp) is missing"; exit 1; }
+	@command -v yosys >/dev/null || { echo "yosys is missing"; exit 1; }
+	@command -v openroad >/dev/null || { echo "openroad is missing"; exit 1; }
+	@test -n "$(FLOW_HOME)" && test -d "$(FLOW_HOME)" || { echo "FLOW_HOME does not name OpenROAD-flow-scripts' flow folder"; exit 1; }
 	@command -v tclsh >/dev/null || { apt-get update && apt-get install -y tcl; }
 	@command -v gnuplot >/dev/null || { apt-get update && apt-get install -y gnuplot-nox; }
 
@@ -71,3 +77,9 @@ crossings: deps
 
 clean:
 	rm -rf build
+
+# ripple and f-3dB of the filter of model taas at every trim code and corner (outside ci),
+# written to build/model_records/summary.md
+.PHONY: model-records
+model-records: deps
+	tclsh analysis/model_records.tcl

@@ -6,17 +6,17 @@
 
 * bias input, 100 nA at tt into the bias block
 xpb ib ib pb avdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrpb avdd pb avss sky130_fd_pr__res_xhigh_po_0p35 l=612
+xrpb avdd pb avss sky130_fd_pr__res_xhigh_po_0p35 l=422
 
-* follower current sources, 3 times ib with 0.45 V of degeneration; the output's dc offset is
-* the difference of the two sides' currents, about 17 mV per nA at the fdnr nodes, so every
-* resistor that sets or copies a side's current is 1.41 um wide: 3 nA sigma per taa against
-* 5.9 nA with 0.35 um bodies
+* follower current sources, 3 times ib with 0.31 V of degeneration: with 0.45 V the cascodes
+* clipped the top of the input range at slow. The output's dc offset is the difference of the
+* two sides' currents, about 17 mV per nA at the fdnr nodes, so every resistor that sets or
+* copies a side's current is 1.41 um wide: 3 nA sigma per taa against 5.9 nA with 0.35 um bodies
 xps1 s1 ib ps1 avdd sky130_fd_pr__pfet_g5v0d10v5 w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xrps1 avdd ps1 avss sky130_fd_pr__res_xhigh_po_1p41 l=1018.5
+xrps1 avdd ps1 avss sky130_fd_pr__res_xhigh_po_1p41 l=701.5
 xpc1 x1 vcp s1 s1 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xps2 s2 ib ps2 avdd sky130_fd_pr__pfet_g5v0d10v5 w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xrps2 avdd ps2 avss sky130_fd_pr__res_xhigh_po_1p41 l=1018.5
+xrps2 avdd ps2 avss sky130_fd_pr__res_xhigh_po_1p41 l=701.5
 xpc2 x2 vcp s2 s2 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * input followers in isolated p-wells, each sunk by a copy of its own side's pmos follower
@@ -79,16 +79,16 @@ xoc1 out vcn o1 avss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.5
 
 * cascode biases, 100 nA each
 xpb1 vcn ib pb1 avdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrpb1 avdd pb1 avss sky130_fd_pr__res_xhigh_po_0p35 l=612
+xrpb1 avdd pb1 avss sky130_fd_pr__res_xhigh_po_0p35 l=422
 xnc vcn vcn kd avss sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=1 ad=0.46 as=0.46 pd=3.78 ps=3.78
 xkd kd kd avss avss sky130_fd_pr__nfet_g5v0d10v5 w=8.4 l=4 ad=2.44 as=2.44 pd=17.38 ps=17.38
 xnd vco vcn nd avss sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=1 ad=0.46 as=0.46 pd=3.78 ps=3.78
 xrnd nd avss avss sky130_fd_pr__res_xhigh_po_0p35 l=962
 xpd vcp vcp pd pd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* the output-side pmos cascodes take their gate 0.2 V lower, since on vcp itself the pmos
+* the output-side pmos cascodes take their gate 0.3 V lower, since on vcp itself the pmos
 * diode and its copy went into triode at fast and ym fell by 8 %
-xrco vcp vco avss sky130_fd_pr__res_xhigh_po_0p35 l=271
-xrpd avdd pd avss sky130_fd_pr__res_xhigh_po_0p35 l=1050
+xrco vcp vco avss sky130_fd_pr__res_xhigh_po_0p35 l=425
+xrpd avdd pd avss sky130_fd_pr__res_xhigh_po_0p35 l=867
 * sink gates through a 10 mohm, 0.27 pF low-pass (59 kHz): above it the followers are plain,
 * because a cancellation that reaches the mirror poles rings the inner loop near 300 kHz and
 * turns ym by 180 degrees where the fdnr loop gain is still far above 1

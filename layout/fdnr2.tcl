@@ -8,10 +8,10 @@
 set taa_rows {
     {
         res_1p41 avss {
-            rps1a 509.25 avdd ps1_mid
-            rps2a 509.25 avdd ps2_mid
-            rps2b 509.25 ps2_mid ps2
-            rps1b 509.25 ps1_mid ps1
+            rps1a 350.75 avdd ps1_mid
+            rps2a 350.75 avdd ps2_mid
+            rps2b 350.75 ps2_mid ps2
+            rps1b 350.75 ps1_mid ps1
             ru2a 564.2 avdd q2_mid
             ro2a 564.2 avdd qo2_mid
             ro2b 564.2 qo2_mid qo2
@@ -59,9 +59,9 @@ set taa_rows {
             oc2 4 1 out vco o2 o2
         }
         res avss {
-            rpd 1050 avdd pd
+            rpd 867 avdd pd
             rnd 962 nd avss
-            rco 271 vcp vco
+            rco 425 vcp vco
         }
     }
     {
@@ -74,8 +74,8 @@ set taa_rows {
         res avss {
             rf2 1356 p2 g2
             rf1 1356 p1 g1
-            rpb 612 avdd pb
-            rpb1 612 avdd pb1
+            rpb 422 avdd pb
+            rpb1 422 avdd pb1
         }
         pmos avdd {
             pb1 8 4 vcn ib pb1 avdd

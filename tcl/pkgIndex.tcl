@@ -1,3 +1,6 @@
 package ifneeded measure 1.0 [list source [file join $dir measure.tcl]]
 package ifneeded noise 1.0 [list source [file join $dir noise.tcl]]
 package ifneeded trim 1.0 [list source [file join $dir trim.tcl]]
+package ifneeded logic 1.0 [list source [file join $dir logic.tcl]]
+package ifneeded sequence 1.0 [list source [file join $dir sequence.tcl]]
+package ifneeded model 1.0 [list source [file join $dir model.tcl]]

@@ -1,0 +1,181 @@
+package require tcltest
+namespace import ::tcltest::*
+set root [file normalize [file join [file dirname [info script]] ..]]
+lappend auto_path [file join $root tcl]
+package require model
+
+proc case {name} { file join $::root tests cases $name }
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+set pi [expr {acos(-1.0)}]
+
+# a lag of tau as ym / (2 s cs), with extra phase in radians
+proc lag {f tau {extra 0.0}} {
+    set phase [expr {-atan(2.0 * $::pi * $f * $tau) + $extra}]
+    set magnitude [expr {1.0 / hypot(1.0, 2.0 * $::pi * $f * $tau)}]
+    list [expr {$magnitude * cos($phase)}] [expr {$magnitude * sin($phase)}]
+}
+
+# an eighth-order butterworth response at fc, shifted by offset dB, 400 points a decade
+proc butterworth {fc offset} {
+    set freqs {}
+    set gains {}
+    for {set i 0} {$i <= 1000} {incr i} {
+        set f [expr {100.0 * pow(10.0, $i / 400.0)}]
+        lappend freqs $f
+        lappend gains [expr {$offset - 10.0 * log10(1.0 + pow($f / $fc, 16))}]
+    }
+    list $freqs $gains
+}
+
+test admittance-known {conductance and capacitance at 1 kHz} -body {
+    set y [model::admittance 1000 2e-9 [expr {2.0 * $pi * 1000 * 5e-15}]]
+    list [near [dict get $y g] 2e-9 1e-21] [near [dict get $y c] 5e-15 1e-24]
+} -result {1 1}
+
+test admittance-sign {an inductive admittance reads a negative capacitance} -body {
+    expr {[dict get [model::admittance 1000 0 -1e-11] c] < 0}
+} -result 1
+
+test admittance-garbled {a field that is no number fails} -body {
+    model::admittance 1000 abc 0
+} -returnCodes error -match glob -result {*not a number}
+
+test ratio-pole {ym / (2 s cs) at the lag's pole is 0.5 - 0.5j} -body {
+    lassign [model::ym_ratio [expr {1.0 / (2.0 * $pi * 1e-6)}] 1e-6 1e15] re im
+    list [near $re 0.5 1e-9] [near $im -0.5 1e-9]
+} -result {1 1}
+
+test ratio-zero {a zero in the right half-plane lags} -body {
+    lassign [model::ym_ratio 1e4 0 -1e6] re im
+    list [near $re 1.0 1e-12] [near $im [expr {-2.0 * $pi * 1e4 / 1e6}] 1e-12]
+} -result {1 1}
+
+test fit-pure-lag {a pure lag gives its tau and no zero} -body {
+    set fit [model::fit_ym 1000 {*}[lag 1000 1.5e-6] 3000 {*}[lag 3000 1.5e-6]]
+    list [near [dict get $fit tau] 1.5e-6 1e-15] [expr {abs([dict get $fit omega_c]) > 1e10}]
+} -result {1 1}
+
+test fit-extra-lag {10 mrad more lag at 3 kHz is a zero in the right half-plane} -body {
+    set fit [model::fit_ym 1000 {*}[lag 1000 1.5e-6] 3000 {*}[lag 3000 1.5e-6 -0.01]]
+    set expected [expr {2.0 * $pi * 3000 / tan(-0.01)}]
+    list [near [dict get $fit tau] 1.5e-6 1e-15] [near [dict get $fit omega_c] $expected [expr {1e-6 * abs($expected)}]] \
+        [expr {round([dict get $fit omega_c] / 1e3)}]
+} -result {1 1 -1885}
+
+test fit-extra-lead {10 mrad of lead at 3 kHz is a zero in the left half-plane} -body {
+    set fit [model::fit_ym 1000 {*}[lag 1000 1.5e-6] 3000 {*}[lag 3000 1.5e-6 0.01]]
+    expr {round([dict get $fit omega_c] / 1e3)}
+} -result 1885
+
+test fit-roundtrip {the fitted model meets the data at both frequencies} -body {
+    set low [lag 1000 2e-6]
+    set high [lag 3000 2e-6 -0.004]
+    set fit [model::fit_ym 1000 {*}$low 3000 {*}$high]
+    lassign [model::ym_ratio 3000 [dict get $fit tau] [dict get $fit omega_c]] re im
+    near [expr {atan2($im, $re)}] [expr {atan2([lindex $high 1], [lindex $high 0])}] 1e-12
+} -result 1
+
+test fit-lead {ym that leads at the low frequency has no lag to fit} -body {
+    model::fit_ym 1000 1.0 0.01 3000 1.0 -0.01
+} -returnCodes error -match glob -result {*no lag to fit}
+
+test fit-negative {a negative real part fails} -body {
+    model::fit_ym 1000 -1.0 -0.01 3000 1.0 -0.03
+} -returnCodes error -match glob -result {*negative real part*}
+
+test fit-order {fit frequencies that do not rise fail} -body {
+    model::fit_ym 3000 1.0 -0.01 1000 1.0 -0.03
+} -returnCodes error -match glob -result {*must rise*}
+
+test fit-garbled {a garbled value fails} -body {
+    model::fit_ym 1000 1.0 nan 3000 1.0 -0.03
+} -returnCodes error -match glob -result {*not a number}
+
+test f3db-known {f-3dB of an eighth-order butterworth below its passband gain} -body {
+    lassign [butterworth 3000.0 -8.0] freqs gains
+    set level [expr {3.0 + 10.0 * log10(1.0 + pow(1000.0 / 3000.0, 16))}]
+    set expected [expr {3000.0 * pow(pow(10.0, $level / 10.0) - 1.0, 1.0 / 16)}]
+    near [model::f3db $freqs $gains] $expected 0.5
+} -result 1
+
+test f3db-double {twice the corner frequency reads twice the f-3dB} -body {
+    lassign [butterworth 3000.0 0.0] freqs gains
+    lassign [butterworth 6000.0 0.0] freqs double
+    expr {round([model::f3db $freqs $double] / [model::f3db $freqs $gains] * 100)}
+} -result 200
+
+test f3db-flat {a response that never falls 3 dB fails} -body {
+    model::f3db {100 1000 1e4} {0 0 -1}
+} -returnCodes error -match glob -result {*never falls*}
+
+test f3db-order {frequencies that do not rise fail} -body {
+    model::f3db {100 1000 900 1e4} {0 0 -1 -10}
+} -returnCodes error -match glob -result {*do not rise*}
+
+test f3db-short {a sweep that misses 1 kHz fails} -body {
+    model::f3db {2000 3000 4000} {0 -5 -10}
+} -returnCodes error -match glob -result {*outside the sweep}
+
+test f3db-missing {a missing file fails} -body {
+    model::f3db_file [case no_such.dat]
+} -returnCodes error -match glob -result {measure: no data file*}
+
+test f3db-garbled {a garbled file fails} -body {
+    model::f3db_file [case ac_garbled.dat]
+} -returnCodes error -match glob -result {*not a number: abc}
+
+test error-above {a model 3 % high reads +3 %} -body {
+    near [model::error_pct 3090.0 3000.0] 3.0 1e-9
+} -result 1
+
+test error-below {the same pair swapped reads below zero} -body {
+    near [model::error_pct 3000.0 3090.0] [expr {100.0 * (3000.0 / 3090.0 - 1.0)}] 1e-9
+} -result 1
+
+test error-zero {a zero reference fails} -body {
+    model::error_pct 3000.0 0.0
+} -returnCodes error -match glob -result {*error of*}
+
+set netlist ".subckt a x y\nr1 x y 1k\n.ends a\n.subckt b x\nc1 x 0 1p\n.ends b\n.subckt c x\nr2 x 0 1k\n.ends c"
+
+test drop-one {one subcircuit goes, the others stay} -body {
+    regexp -all -inline {\.subckt \w} [model::drop_subckts $netlist b]
+} -result {{.subckt a} {.subckt c}}
+
+test drop-missing {a name that is not there fails} -body {
+    model::drop_subckts $netlist {b d}
+} -returnCodes error -match glob -result {*no subcircuit d*}
+
+test drop-open {a subcircuit without .ends fails} -body {
+    model::drop_subckts ".subckt b x\nc1 x 0 1p\n.subckt c x\n.ends c" b
+} -returnCodes error -match glob -result {*starts inside b}
+
+test terminals-kinds {nets of a resistor, a transistor and an instance} -body {
+    list [model::terminals {c0 a b 1f}] \
+        [model::terminals {x0 d g s b sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1}] \
+        [model::terminals {xtaa1 sense vmid vd ib1 avdd avss a11 a12 taa}]
+} -result {{a b} {d g s b} {sense vmid vd ib1 avdd avss a11 a12}}
+
+proc flat_case {} {
+    set fh [open [case model_flat.spice] r]
+    set text [read $fh]
+    close $fh
+    model::subckt_lines $text fdnrx
+}
+
+test flat-replace {the taa's devices and their parasitics go, the rest stays} -body {
+    set result [model::replace_flat [flat_case] {{xtaa1 sense vmid vd ib1 avdd avss a11 a12 taa}} {6 7} {vd vrf r1 r2 vi nz}]
+    list [lmap line [dict get $result lines] {lindex $line 0}] [dict get $result transistors]
+} -result {{.subckt xtaa1 X5 X6 X7 C1 C2 .ends} {xtaa1 2}}
+
+test flat-absent {an instance with no nets in the extraction fails} -body {
+    model::replace_flat [flat_case] {{xtaa2 vrf vi drive ib2 avdd avss a21 a22 taa}} {6 7} {vd vrf vi}
+} -returnCodes error -match glob -result {*no net of xtaa2*}
+
+test subckt-missing {a missing subcircuit fails} -body {
+    model::subckt_lines ".subckt a x\n.ends a" b
+} -returnCodes error -match glob -result {*no subcircuit b*}
+
+cleanupTests

@@ -1,0 +1,42 @@
+// i(out) = ym (v(inp) - v(inn)), ym = 2 s cs (s + omega_c) / omega_c / (1 + s tau)
+// omega_c is signed: a negative value puts the zero in the right half-plane, which is
+// how the transistor taa's excess lag in the audio band shows up.
+
+`include "disciplines.vams"
+
+module taa_va(inp, inn, out, avdd, avss);
+    inout inp, inn, out, avdd, avss;
+    electrical inp, inn, out, avdd, avss;
+    electrical lag, shaped;
+
+    parameter real cs = 24e-12 from (0:inf);
+    parameter real tau = 0 from [0:inf);
+    parameter real omega_c = 1e12 exclude 0;
+    parameter real ci = 0 from [0:inf);
+    parameter real gi = 0;
+    parameter real co = 0 from [0:inf);
+    parameter real go = 0 from [0:inf);
+
+    real ym_current;
+
+    analog begin
+        // follower lag, v(lag) = (v(inp) - v(inn)) / (1 + s tau), on a unit conductance
+        I(lag) <+ V(lag) - V(inp, inn) + tau * ddt(V(lag));
+
+        // zero at omega_c
+        I(shaped) <+ V(shaped) - V(lag) - ddt(V(lag)) / omega_c;
+
+        // transadmittance 2 s cs, sourced out of out from both rails
+        ym_current = 2 * cs * ddt(V(shaped));
+        I(avdd, out) <+ 0.5 * ym_current;
+        I(avss, out) <+ 0.5 * ym_current;
+
+        // input and output loading
+        I(inp, avdd) <+ 0.5 * (gi * V(inp, avdd) + ci * ddt(V(inp, avdd)));
+        I(inp, avss) <+ 0.5 * (gi * V(inp, avss) + ci * ddt(V(inp, avss)));
+        I(inn, avdd) <+ 0.5 * (gi * V(inn, avdd) + ci * ddt(V(inn, avdd)));
+        I(inn, avss) <+ 0.5 * (gi * V(inn, avss) + ci * ddt(V(inn, avss)));
+        I(out, avdd) <+ 0.5 * (go * V(out, avdd) + co * ddt(V(out, avdd)));
+        I(out, avss) <+ 0.5 * (go * V(out, avss) + co * ddt(V(out, avss)));
+    end
+endmodule

@@ -243,6 +243,17 @@ lower-impedance side, are the next layout step.
   D2). The drawn D2 keeps 6 pF, and its extracted netlist has no well junction, so its margin in
   silicon is expected below the simulated 39.7 degrees.
 
+## TAA headroom at slow and fast
+
+- The taa bench's saturation margin over the +-0.4 V input range read -45 mV at slow (the
+  follower sources' cascodes xpc1 and xpc2) and 43 mV at fast (the sources xps1 and xps2), with
+  0.45 V on the sources' degeneration. The degeneration is now 0.31 V (xrpb, xrpb1, xrps1 and
+  xrps2 shorter by the same ratio, so the currents keep their ratios), vcp sits higher and the
+  output cascodes' gate lower: 214, 62.5 and 70.3 mV at tt, slow and fast. Output noise at tt
+  went from 293 to 288 uVrms (noise bench, tt), since the sources' noise is not what leads it.
+- With xrpb1 left at 0.45 V while xpb moved to 0.31 V, the cascode bias current fell and the
+  output cascode xoc2 read 30 mV at slow: every resistor on the ib gate moves together.
+
 ## Layout script
 - Writing the TAA's GDS before fdnr2's in one Magic session left the resistors without their
   implant layers in the second file, so LVS saw res_generic_po and KLayout reported urpm.1a. Only
