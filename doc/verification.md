@@ -87,9 +87,13 @@ value.
 | loop, FDNR margins in the ladder (deg) | 36 to 41 | 31 to 35 | 33 to 37 | | 32 to 37 |
 | loop, margins in the test connection (deg) | 32 to 44 | 27 to 39 | 29 to 41 | | 28 to 41 |
 
-At sf the whole filter does not reach its operating point: the ac bench stops with out off
-mid-supply and the loop bench reads a supply current of -1.2 mA, a false operating point. This
-crossing is listed in signoff/pending and not mended. The TAA's saturation margin misses its 50 mV
+At sf the ac and loop benches' DC operating point is a false solution. In the ac bench it has
+the test pin at 2.5 kV, vmid at -0.77 V and -1.1 mA flowing into avdd, and without `.option
+noopiter` a different one with out at avdd; nodesets on the buffer's nodes did not change it.
+The circuit itself is sound there: the startup bench at sf (1 ms ramp, a scratch configuration
+with analysis/crossings.toml's corners) started the reference in 461 us and left the filter's
+nodes within 1.6 mV of mid-supply. No AC figure was obtained at sf, and the crossing stays listed
+in signoff/pending. The TAA's saturation margin misses its 50 mV
 at the slow-cold, fast-hot and sf crossings, as it does at the locked slow and fast corners. The
 trim codes follow the passives as intended (code 3 with low passives, code 0 with high ones).
 
