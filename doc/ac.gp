@@ -16,6 +16,7 @@ plot tt using 1:2 with lines lw 2 title "transistors, tt", \
 
 set output passband
 set xrange [20:5000]
+set xtics ("20" 20, "50" 50, "100" 100, "200" 200, "500" 500, "1k" 1000, "2k" 2000, "5k" 5000)
 set yrange [-14:-4]
 set key bottom left
 replot

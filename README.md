@@ -61,7 +61,7 @@ doc/failures.md).
 
 ## Results
 
-![AC response at tt beside the ideal ladder](doc/ac_tt.png)
+![AC response at tt, slow and fast beside the ideal ladder](doc/ac_corners.png)
 
 Figures from the CI run of this revision (`signoff run signoff/ladder.toml`, on a clean clone),
 with FDNR D2 simulated from its extracted layout and the other blocks from their schematics. tt is
