@@ -12,11 +12,12 @@ namespace eval bin {
     # each d against 4 cs^2 rf, the specification's accuracy
     variable accuracy 0.10
 
-    # largest spread of the four ratios on one die, max over min less one: 2.8 % from
-    # the fdnrs' own null errors (testmode bench at slow, 2.0 at tt, 1.5 at fast) plus
-    # 3.0 % from mismatch, the range of four at its 0.1 % point (5.3 sigma) with 0.56 %
-    # sigma a ratio (ten samples of the testmode bench at tt)
-    variable spread_limit 0.06
+    # largest spread of the four ratios on one die, max over min less one: 4.8 % from
+    # the fdnrs' own null errors (testmode bench at slow, 4.0 at tt, 3.2 at fast) plus
+    # 3.1 % from mismatch, the range of four at its 0.1 % point (5.31 sigma) with 0.58 %
+    # sigma a ratio once the die's common shift is removed (ten samples of the testmode
+    # bench at tt), rounded up
+    variable spread_limit 0.08
 }
 
 # d from a null, with rtest at its nominal value since the tester cannot reach it alone

@@ -124,6 +124,14 @@ test bin-mismatch-high {d2 high among four: d2 named} -body {
     list [dict get $result bin] [dict get $result fdnr]
 } -result {mismatch d2}
 
+test bin-spread-corners {the corner records leave 3.1 % of the limit to mismatch, slow the widest} -body {
+    set spreads [lmap corner {tt slow fast} {
+        dict get [bin::judge [bin::read_nulls [case nulls_$corner.txt]]] spread
+    }]
+    set widest [tcl::mathfunc::max {*}$spreads]
+    list [expr {$widest == [lindex $spreads 1]}] [near $widest 0.0477 0.0005] [expr {$widest + 0.031 <= $bin::spread_limit}]
+} -result {1 1 1}
+
 test bin-mismatch-no-trim {a failed part gets no trim code} -body {
     dict exists [bin::judge [nulls {1.0 0.9 1.0 1.0}]] ftrim
 } -result 0
@@ -142,7 +150,7 @@ test bin-no-null-two {two fdnrs with no null, ahead of a window fail} -body {
 # records of the tester
 test bin-read {the record at tt reads in order} -body {
     dict get [bin::read_nulls [case nulls_tt.txt]] d6
-} -result 1412.7
+} -result 1426.18
 
 test bin-read-none {none is read} -body {
     dict get [bin::read_nulls [case nulls_dead_d4.txt]] d4

@@ -119,12 +119,17 @@ make ac-plot    # AC at tt, slow and fast beside the ideal ladder, the passband 
 make layout-png # a picture of the layout, written to doc/fdnr2_layout.png
 make macro      # the FDNR macromodel study at four parasitic-pole frequencies (ARGS=name=value)
 make crossings  # each block's shortest bench at the crossings of analysis/crossings.toml
+make model-records  # the Verilog-A model's long records, written to build/model_records/
+tclsh prod/bin.tcl NULLS  # the production procedure on a file of measured nulls (prod/README.md)
 ```
 
 `make test` is what CI runs (.ci/run). signoff/ladder.toml simulates the extracted fdnr2 in every
 bench, and signoff/fdnr.toml checks the drawn fdnr2 alone (DRC, LVS, its D at 1 kHz and a planted
 layout fault). The plots use gnuplot from Debian's gnuplot-nox, which the Makefile installs where
-it is missing; the layout needs Magic and KLayout.
+it is missing; the layout needs Magic and KLayout. The model bench compiles va/taa.va with
+OpenVAF, the logic bench and the sequence bench (ngspice's d_cosim) run rtl/sequencer.sv in Icarus
+Verilog, and the flow bench runs OpenROAD-flow-scripts ($FLOW_HOME) with Yosys and OpenROAD on
+sky130hd. `make test` stops with a message naming any of these that is missing.
 
 ## Documents
 
@@ -132,3 +137,5 @@ it is missing; the layout needs Magic and KLayout.
 - doc/failures.md: each design failure met, with its cause and fix.
 - doc/verification.md: runs made outside CI, bench CPU times, the macromodel study and the crossings.
 - doc/attempts/: the three recorded attempts behind the ideal_match row.
+- doc/datasheet.md: the reference manual, with the results per corner and the main curves.
+- prod/README.md: the production procedure, its bins and the trim rule.
