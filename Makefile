@@ -78,8 +78,9 @@ crossings: deps
 clean:
 	rm -rf build
 
-# ripple and f-3dB of the filter of model taas at every trim code and corner (outside ci),
-# written to build/model_records/summary.md
+# the filter of model taas outside ci: ripple and f-3dB at every trim code and corner, thd
+# against input level and a 200-sample mismatch spread, written to build/model_records/summary.md
 .PHONY: model-records
 model-records: deps
 	tclsh analysis/model_records.tcl
+	gnuplot -e "data='build/model_records/thd_level.dat'; out='doc/thd_level.png'" analysis/thd_level.gp

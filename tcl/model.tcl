@@ -246,3 +246,103 @@ proc model::replace_flat {lines instances internal schematic_nets} {
     lappend out [lindex $lines end]
     dict create lines $out transistors $transistors
 }
+
+# tau with the fitted zero folded into the pole: the same first-order phase in the
+# audio band, and no rise of ym above 1/tau
+proc model::folded_tau {tau omega_c} {
+    set tau [number tau $tau]
+    set omega_c [number omega_c $omega_c]
+    if {$omega_c == 0.0} {
+        error "model: omega_c of 0"
+    }
+    set folded [expr {$tau - 1.0 / $omega_c}]
+    if {$folded <= 0.0} {
+        error "model: tau $tau less 1/omega_c $omega_c leaves no lag"
+    }
+    return $folded
+}
+
+# the taa_model card of a netlist with some parameters set anew; each must be on the card
+proc model::set_card {text values} {
+    set lines [split $text \n]
+    set found {}
+    for {set i 0} {$i < [llength $lines]} {incr i} {
+        set line [lindex $lines $i]
+        if {![regexp -nocase {^\s*\.model\s+taa_model\s} $line]} continue
+        lappend found $i
+        dict for {name value} $values {
+            set value [number $name $value]
+            if {![regsub -nocase "(\\s$name=)\\S+" $line "\\1$value" line]} {
+                error "model: no $name on the taa_model card"
+            }
+        }
+        lset lines $i $line
+    }
+    if {[llength $found] != 1} {
+        error "model: [llength $found] taa_model cards in the netlist"
+    }
+    join $lines \n
+}
+
+# a corner header turned into one mismatch sample: the kit's mismatch switch on, and its seed
+proc model::mismatch_header {text seed} {
+    if {![string is integer -strict $seed] || $seed < 1} {
+        error "model: seed $seed is no positive integer"
+    }
+    foreach {pattern replacement} [list {(?n)^\.param MC_MM_SWITCH=\S+$} ".param MC_MM_SWITCH=1" \
+            {(?n)^\.option seed=\S*\s*$} ".option seed=$seed"] {
+        if {[regsub -all $pattern $text $replacement text] != 1} {
+            error "model: the header has no single line for $replacement"
+        }
+    }
+    return $text
+}
+
+# mean, sample sigma, min and max
+proc model::spread {values} {
+    if {[llength $values] < 2} {
+        error "model: [llength $values] values are too few for a spread"
+    }
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + [number value $value]}]
+    }
+    set mean [expr {$sum / [llength $values]}]
+    set squares 0.0
+    foreach value $values {
+        set squares [expr {$squares + ($value - $mean) ** 2}]
+    }
+    dict create mean $mean sigma [expr {sqrt($squares / ([llength $values] - 1))}] \
+        min [tcl::mathfunc::min {*}$values] max [tcl::mathfunc::max {*}$values]
+}
+
+# growth of the f0 component from one half of the last four periods to the next, as a
+# fraction; a ladder that still rings or grows shows it here
+proc model::growth {times values f0} {
+    set f0 [number f0 $f0]
+    if {[llength $times] != [llength $values] || [llength $times] < 16} {
+        error "model: [llength $times] times against [llength $values] values"
+    }
+    set tend [lindex $times end]
+    if {$tend - [lindex $times 0] < 4.0 / $f0 * (1 - 1e-6)} {
+        error "model: the record holds less than four periods"
+    }
+    set middle [expr {$tend - 2.0 / $f0}]
+    set start [expr {$tend - 4.0 / $f0}]
+    foreach half {early late} {
+        set $half.t {}
+        set $half.v {}
+    }
+    foreach t $times v $values {
+        if {$t < $start - 1e-9 * $tend || $t >= $tend - 1e-9 * $tend} continue
+        set half [expr {$t < $middle - 1e-9 * $tend ? "early" : "late"}]
+        lappend $half.t $t
+        lappend $half.v [number value $v]
+    }
+    set early [measure::harmonic ${early.t} ${early.v} $f0 1]
+    set late [measure::harmonic ${late.t} ${late.v} $f0 1]
+    if {$early <= 0.0} {
+        error "model: no f0 component in the record"
+    }
+    expr {$late / $early - 1.0}
+}

@@ -178,4 +178,98 @@ test subckt-missing {a missing subcircuit fails} -body {
     model::subckt_lines ".subckt a x\n.ends a" b
 } -returnCodes error -match glob -result {*no subcircuit b*}
 
+test folded-lag {a right half-plane zero adds its lag to tau} -body {
+    near [model::folded_tau 1.4e-6 -2e7] 1.45e-6 1e-15
+} -result 1
+
+test folded-lead {a left half-plane zero takes its lead off tau} -body {
+    near [model::folded_tau 1.4e-6 2e7] 1.35e-6 1e-15
+} -result 1
+
+test folded-none {a lead larger than tau fails} -body {
+    model::folded_tau 1e-6 5e5
+} -returnCodes error -match glob -result {*leaves no lag*}
+
+test folded-garbled {a word for omega_c fails} -body {
+    model::folded_tau 1e-6 fast
+} -returnCodes error -match glob -result {*not a number*}
+
+set card ".model taa_model taa_va cs=24e-12 tau=1.4e-6 omega_c=-1.5e7 ci=5e-15\nntaa a b c d e taa_model"
+
+test card-set {tau and omega_c are set, the other parameters stay} -body {
+    lindex [split [model::set_card $card {tau 1.5e-6 omega_c 1e15}] \n] 0
+} -result {.model taa_model taa_va cs=24e-12 tau=1.5e-6 omega_c=1000000000000000.0 ci=5e-15}
+
+test card-missing-parameter {a parameter not on the card fails} -body {
+    model::set_card $card {gm 1e-6}
+} -returnCodes error -match glob -result {*no gm on the taa_model card*}
+
+test card-none {a netlist without the card fails} -body {
+    model::set_card "ntaa a b c d e taa_model" {tau 1e-6}
+} -returnCodes error -match glob -result {*0 taa_model cards*}
+
+set header "* tt\n.param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n.option seed=1 \n.temp 27"
+
+test header-sample {the mismatch switch goes on and the seed is the sample's} -body {
+    model::mismatch_header $header 17
+} -result "* tt\n.param MC_MM_SWITCH=1\n.param MC_PR_SWITCH=0\n.option seed=17\n.temp 27"
+
+test header-no-switch {a header without the mismatch switch fails} -body {
+    model::mismatch_header "* tt\n.option seed=1" 3
+} -returnCodes error -match glob -result {*MC_MM_SWITCH=1*}
+
+test header-bad-seed {a seed of 0 fails} -body {
+    model::mismatch_header $header 0
+} -returnCodes error -match glob -result {*no positive integer*}
+
+test spread-known {mean, sigma, min and max of four values} -body {
+    set spread [model::spread {3 1 4 2}]
+    list [dict get $spread mean] [near [dict get $spread sigma] 1.2909944 1e-6] [dict get $spread min] [dict get $spread max]
+} -result {2.5 1 1 4}
+
+test spread-order {min and max do not depend on the order} -body {
+    list [dict get [model::spread {5 -2}] min] [dict get [model::spread {-2 5}] min] \
+        [dict get [model::spread {5 -2}] max] [dict get [model::spread {-2 5}] max]
+} -result {-2 -2 5 5}
+
+test spread-short {one value is no spread} -body {
+    model::spread {3}
+} -returnCodes error -match glob -result {*too few*}
+
+test spread-garbled {a nan among the values fails} -body {
+    model::spread {3 nan 4}
+} -returnCodes error -match glob -result {*not a number*}
+
+# a 1 kHz sine of amplitude a0 (1 + rate t), sampled every us for 4 ms
+proc ramped {rate} {
+    set times {}
+    set values {}
+    for {set i 0} {$i <= 4000} {incr i} {
+        set t [expr {$i * 1e-6}]
+        lappend times $t
+        lappend values [expr {0.1 * (1.0 + $rate * $t) * sin(2.0 * $::pi * 1000.0 * $t)}]
+    }
+    list $times $values
+}
+
+test growth-steady {a settled sine has no growth} -body {
+    lassign [ramped 0.0] times values
+    near [model::growth $times $values 1000.0] 0.0 1e-9
+} -result 1
+
+test growth-rising {a sine rising by 100/s grows from 1.1 to 1.3 times its start} -body {
+    lassign [ramped 100.0] times values
+    near [model::growth $times $values 1000.0] [expr {1.3 / 1.1 - 1.0}] 2e-3
+} -result 1
+
+test growth-falling {a decaying sine reads a negative growth} -body {
+    lassign [ramped -100.0] times values
+    near [model::growth $times $values 1000.0] [expr {0.7 / 0.9 - 1.0}] 2e-3
+} -result 1
+
+test growth-short {three periods are too few} -body {
+    lassign [ramped 0.0] times values
+    model::growth [lrange $times 0 3000] [lrange $values 0 3000] 1000.0
+} -returnCodes error -match glob -result {*less than four periods*}
+
 cleanupTests
