@@ -30,13 +30,32 @@ proc spit {path text} {
     close $fh
 }
 
-# ngspice in a run folder; returns 1 when it exits non-zero, as a deck's failed check does
+# ngspice in a run folder; returns 1 when it exits non-zero, as a deck's failed check does,
+# or when its operating point fell back to a transient one, which can settle the level
+# shifters in a state that opens the ladder
 proc spice {dir name} {
     set here [pwd]
     cd $dir
     set failed [catch {exec ngspice -b $name.sp >& $name.log}]
     cd $here
+    if {!$failed && [string first "Transient op started" [slurp [file join $dir $name.log]]] >= 0} {
+        set failed 1
+    }
     return $failed
+}
+
+# the first of the decks that runs clean, written as name.sp in dir; returns the
+# index of that deck, or -1 when none does
+proc solve {dir name decks} {
+    set index 0
+    foreach deck $decks {
+        spit [file join $dir $name.sp] $deck
+        if {![spice $dir $name]} {
+            return $index
+        }
+        incr index
+    }
+    return -1
 }
 
 # the model deck with its sweep and source replaced; both must be there once
@@ -73,8 +92,8 @@ proc response {path} {
     list $f3db $ripple [measure::at_freq $freqs $gains 1000.0]
 }
 
-# thd, gain and growth over the last four periods of a linearized 1 kHz run, which must
-# stay within 1 V of vmid throughout
+# thd, gain, growth and residual over the last four periods of a linearized 1 kHz run,
+# which must stay within 1 V of vmid throughout
 proc sine {path} {
     set f0 1000.0
     set rows [measure::read_table $path 6]
@@ -100,7 +119,8 @@ proc sine {path} {
         error "model records: 1 kHz gain of [format %.2f $gain] dB in $path, outside -12 to -6 dB"
     }
     set all [measure::column $rows 0]
-    list [measure::thd $times $output $f0] $gain [model::growth $all [measure::column $rows 1] $f0]
+    list [measure::thd $times $output $f0] $gain [model::growth $all [measure::column $rows 1] $f0] \
+        [model::residual $times $output $f0]
 }
 
 set table {}
@@ -117,7 +137,8 @@ foreach corner $corners {
     if {![file readable $path]} {
         error "model records: no model deck at $corner ($path)"
     }
-    set deck [with_stepping [slurp $path]]
+    set plain [slurp $path]
+    set deck [with_stepping $plain]
     set cells_path [file normalize [file join $dir model_cells.spice]]
     if {[string first $cells_path $deck] < 0} {
         error "model records: $path does not include $cells_path"
@@ -130,8 +151,7 @@ foreach corner $corners {
         append sweeps "op\nlet vmid_err${code}_mv = (v(vmid) - v(avdd)/2)*1e3\nlet out_err${code}_mv = (v(out) - v(vmid))*1e3\n"
         append sweeps "print vmid_err${code}_mv out_err${code}_mv\nac dec 200 20 20k\nwrdata code$code.dat vdb(out)\n"
     }
-    spit [file join $dir records.sp] [variant $deck $sweeps $source]
-    if {[spice $dir records]} {
+    if {[solve $dir records [list [variant $deck $sweeps $source] [variant $plain $sweeps $source]]] < 0} {
         error "model records: ngspice failed at $corner (see [file join $dir records.log])"
     }
 
@@ -153,36 +173,40 @@ foreach corner $corners {
     }
     set folded [model::folded_tau $tau $omega_c]
     spit [file join $dir folded_cells.spice] [model::set_card [slurp $cells_path] [list tau $folded omega_c 1e15]]
-    set folded_deck [string map [list $cells_path [file normalize [file join $dir folded_cells.spice]]] $deck]
+    set folded_decks {}
+    foreach text [list $plain $deck] {
+        lappend folded_decks [string map [list $cells_path [file normalize [file join $dir folded_cells.spice]]] $text]
+    }
     dict set notes $corner fold [list $tau $omega_c $folded]
 
     # the fitted card without a signal, for 5 us; its growth is recorded, not judged
     if {$corner eq "tt"} {
         set control "save v(xdut.xf2.vd)\ntran 0.05u 5u 0 0.05u\nlet outmax = vecmax(abs(v(out) - v(vmid)))\n"
         append control "let vdmax = vecmax(abs(v(xdut.xf2.vd) - v(vmid)))\nprint outmax vdmax\n"
-        spit [file join $dir fitted_quiet.sp] [variant $deck $control "vin src srcb dc 0"]
-        if {[spice $dir fitted_quiet]} {
+        if {[solve $dir fitted_quiet [lmap text [list $plain $deck] {variant $text $control "vin src srcb dc 0"}]] < 0} {
             error "model records: ngspice failed on the quiet run at $corner"
         }
         set prints [measure::read_prints [file join $dir fitted_quiet.log]]
         dict set notes $corner quiet [list [measure::printed $prints outmax] [measure::printed $prints vdmax]]
 
         set control "ac dec 200 20 20k\nwrdata folded_ac.dat vdb(out)"
-        spit [file join $dir folded_ac.sp] [variant $folded_deck $control $source]
-        if {[spice $dir folded_ac]} {
+        if {[solve $dir folded_ac [lmap text $folded_decks {variant $text $control $source}]] < 0} {
             error "model records: ngspice failed on the folded ac run at $corner"
         }
         dict set notes $corner fitted_ac [response [file join $dir code1.dat]]
         dict set notes $corner folded_ac [response [file join $dir folded_ac.dat]]
     }
 
-    # thd at code 1 against level at tt, at full scale elsewhere
+    # thd at code 1 against level at tt, at full scale elsewhere. The sine's onset leaves a
+    # tail of the bleeds' low poles, about 1.9 ms at slow, which leaks into every harmonic,
+    # so slow runs 30 ms where the others run 12 ms
     set corner_levels [expr {$corner eq "tt" ? $levels : [lindex $levels end]}]
+    set stop [expr {$corner eq "slow" ? "30m" : "12m"}]
     foreach level $corner_levels {
         set name thd_$level
-        set control "save v(in)\ntran 2u 12m 0 2u\nlinearize v(out) v(in) v(vmid)\nwrdata $name.dat v(out) v(in) v(vmid)"
-        spit [file join $dir $name.sp] [variant $folded_deck $control "vin src srcb dc 0 sin(0 [expr {$level / 2000.0}] 1k)"]
-        if {[spice $dir $name]} {
+        set control "save v(in)\ntran 2u $stop 0 2u\nlinearize v(out) v(in) v(vmid)\nwrdata $name.dat v(out) v(in) v(vmid)"
+        set line "vin src srcb dc 0 sin(0 [expr {$level / 2000.0}] 1k)"
+        if {[solve $dir $name [lmap text $folded_decks {variant $text $control $line}]] < 0} {
             error "model records: ngspice failed on $name at $corner (see [file join $dir $name.log])"
         }
         lappend thd [list $corner $level {*}[sine [file join $dir $name.dat]]]
@@ -197,34 +221,46 @@ foreach row $thd {
 }
 close $fh
 
-# mismatch at tt, code 1, the fitted card from the tt run; a sample whose deck fails its
-# operating point checks is counted, not measured
+# mismatch at tt, code 1, the fitted card from the tt run. Each sample tries gmin stepping
+# first, which costs half the time of source stepping, then source stepping; a sample that
+# fails both, or whose 1 kHz gain is off, is counted and not measured.
 set dir [file join $out tt spec model tt]
 set mismatch [file join $out mismatch]
 file delete -force $mismatch
 file mkdir $mismatch
 file copy [file join $dir taa.osdi] [file join $dir .spiceinit] $mismatch
 set header_path [file normalize [file join $dir header.spice]]
-set deck [with_stepping [slurp [file join $dir ladder_model.sp]]]
-if {[string first $header_path $deck] < 0} {
+set plain [slurp [file join $dir ladder_model.sp]]
+if {[string first $header_path $plain] < 0} {
     error "model records: the tt model deck does not include $header_path"
 }
 set header [slurp $header_path]
 set f3dbs {}
 set ripples {}
 set failed {}
+set stepped {}
 for {set seed 1} {$seed <= $samples} {incr seed} {
     spit [file join $mismatch header_$seed.spice] [model::mismatch_header $header $seed]
     set control "ac dec 200 20 20k\nwrdata sample_$seed.dat vdb(out)"
-    set text [string map [list $header_path [file normalize [file join $mismatch header_$seed.spice]]] $deck]
-    spit [file join $mismatch sample_$seed.sp] [variant $text $control $source]
-    if {[spice $mismatch sample_$seed]} {
+    set result ""
+    foreach deck [list $plain [with_stepping $plain]] {
+        set text [string map [list $header_path [file normalize [file join $mismatch header_$seed.spice]]] $deck]
+        spit [file join $mismatch sample_$seed.sp] [variant $text $control $source]
+        if {[spice $mismatch sample_$seed]} continue
+        if {[catch {response [file join $mismatch sample_$seed.dat]} figures]} continue
+        if {[lindex $figures 2] < -12.0 || [lindex $figures 2] > -6.0} continue
+        set result $figures
+        if {$deck ne $plain} {
+            lappend stepped $seed
+        }
+        break
+    }
+    if {$result eq ""} {
         lappend failed $seed
         continue
     }
-    lassign [response [file join $mismatch sample_$seed.dat]] f3db ripple
-    lappend f3dbs $f3db
-    lappend ripples $ripple
+    lappend f3dbs [lindex $result 0]
+    lappend ripples [lindex $result 1]
     file delete [file join $mismatch sample_$seed.dat] [file join $mismatch header_$seed.spice]
 }
 set f3db_spread [model::spread $f3dbs]
@@ -246,7 +282,7 @@ foreach row $table {
         puts $fh [format "| %s | %d | %.0f | %.2f | %.2f |" $corner $code $f3db $ripple $pass]
     }
 }
-puts $fh "\nEvery operating point is taken by source stepping."
+puts $fh "\nThe operating points of these runs are taken by source stepping. The other runs try gmin stepping first and source stepping after it, and a run whose operating point falls back to a transient one is not used."
 
 puts $fh "\n## Transient form of the model\n"
 lassign [dict get $notes tt quiet] outmax vdmax
@@ -264,12 +300,16 @@ puts $fh [format "\nAt tt, code 1, the folded card gives f-3dB %.0f Hz and rippl
     $f3db_folded $ripple_folded $f3db_fitted $ripple_fitted]
 
 puts $fh "\n## THD against input level, code 1\n"
-puts $fh "| Corner | Input (mVpp) | THD (%) | Gain at 1 kHz (dB) | Growth over the last four periods (%) |"
-puts $fh "|---|---|---|---|---|"
+puts $fh "| Corner | Input (mVpp) | THD (%) | Gain at 1 kHz (dB) | Growth (%) | Residual (%) |"
+puts $fh "|---|---|---|---|---|---|"
 foreach row $thd {
-    lassign $row corner level value gain growth
-    puts $fh [format "| %s | %d | %.4f | %.2f | %.4f |" $corner $level $value $gain [expr {100.0 * $growth}]]
+    lassign $row corner level value gain growth residual
+    set bound [expr {$residual * 100.0 > $value ? " (bound)" : ""}]
+    puts $fh [format "| %s | %d | %.4f%s | %.2f | %.4f | %.4f |" $corner $level $value $bound $gain [expr {100.0 * $growth}] [expr {100.0 * $residual}]]
 }
+puts $fh "\nGrowth is the change of the 1 kHz output from the first two of the last four periods to the last two."
+puts $fh "Residual is what is left of those four periods after the mean and ten harmonics, against the fundamental."
+puts $fh "A THD below its residual is marked as a bound, because the settling tail can leak into the harmonics."
 
 puts $fh "\n## Mismatch at tt, code 1\n"
 puts $fh "| Figure | Mean | Sigma | Min | Max |"
@@ -277,8 +317,11 @@ puts $fh "|---|---|---|---|---|"
 puts $fh [format "| f-3dB (Hz) | %.1f | %.1f | %.1f | %.1f |" {*}[dict values $f3db_spread]]
 puts $fh [format "| Ripple (dB) | %.3f | %.3f | %.3f | %.3f |" {*}[dict values $ripple_spread]]
 puts $fh "\n[llength $f3dbs] of $samples samples measured (seeds 1 to $samples)."
+if {[llength $stepped] > 0} {
+    puts $fh "Samples whose operating point needed source stepping: [join $stepped {, }]."
+}
 if {[llength $failed] > 0} {
-    puts $fh "Samples that failed their operating point checks: [join $failed {, }]."
+    puts $fh "Samples with no valid operating point by either method, or a 1 kHz gain outside -12 to -6 dB: [join $failed {, }]."
 }
 close $fh
 

@@ -346,3 +346,27 @@ proc model::growth {times values f0} {
     }
     expr {$late / $early - 1.0}
 }
+
+# what is left of a whole number of periods after its mean and harmonics 1 to kmax, rms
+# against the fundamental's rms; a settling tail or a ring at another frequency shows here
+# and leaks into the harmonics that thd reads
+proc model::residual {times values f0 {kmax 10}} {
+    if {[llength $times] != [llength $values] || [llength $times] < 8 * $kmax} {
+        error "model: [llength $times] times against [llength $values] values"
+    }
+    set values [lmap value $values {number value $value}]
+    set mean [measure::mean $values]
+    set power 0.0
+    foreach value $values {
+        set power [expr {$power + ($value - $mean) ** 2}]
+    }
+    set power [expr {$power / [llength $values]}]
+    set fundamental [measure::harmonic $times $values $f0 1]
+    if {$fundamental <= 0.0} {
+        error "model: no f0 component in the record"
+    }
+    for {set k 1} {$k <= $kmax} {incr k} {
+        set power [expr {$power - 0.5 * [measure::harmonic $times $values $f0 $k] ** 2}]
+    }
+    expr {sqrt(max($power, 0.0)) / ($fundamental / sqrt(2.0))}
+}

@@ -272,4 +272,32 @@ test growth-short {three periods are too few} -body {
     model::growth [lrange $times 0 3000] [lrange $values 0 3000] 1000.0
 } -returnCodes error -match glob -result {*less than four periods*}
 
+# a 1 kHz sine with a second harmonic and a 1250 Hz tone, sampled every us for 4 ms
+proc tones {second other} {
+    set times {}
+    set values {}
+    for {set i 0} {$i < 4000} {incr i} {
+        set t [expr {$i * 1e-6}]
+        lappend times $t
+        lappend values [expr {1.5 + sin(2.0 * $::pi * 1000.0 * $t) + $second * sin(4.0 * $::pi * 1000.0 * $t) \
+            + $other * sin(2.0 * $::pi * 1250.0 * $t)}]
+    }
+    list $times $values
+}
+
+test residual-clean {harmonics and the mean leave nothing} -body {
+    lassign [tones 0.01 0.0] times values
+    expr {[model::residual $times $values 1000.0] < 1e-6}
+} -result 1
+
+test residual-tone {a tone at 1250 Hz reads its own amplitude against the fundamental} -body {
+    lassign [tones 0.01 0.002] times values
+    near [model::residual $times $values 1000.0] 0.002 1e-5
+} -result 1
+
+test residual-garbled {a word among the values fails} -body {
+    lassign [tones 0.0 0.0] times values
+    model::residual $times [lreplace $values 7 7 out] 1000.0
+} -returnCodes error -match glob -result {*not a number*}
+
 cleanupTests

@@ -130,3 +130,49 @@ voltage-coefficient expression into overflow before it converged. benches/fixtur
 nodesets at the known DC levels (the top-level nets, each FDNR's node and vd, and the Rbleed
 chain). With them three testmode samples at tt that had overflowed ran to the end; the circuit is
 unchanged.
+
+## Records of the filter of model TAAs
+
+`make model-records` runs the model bench at tt, slow and fast and then the filter of model TAAs
+at each corner, and writes build/model_records/summary.md. Every figure here comes from the model,
+in one run of analysis/model_records.tcl (16 min 45 s of CPU, over the 15 minutes aimed at). The
+model TAA is linear, so the model filter's distortion comes only from the kit's resistors and
+capacitors, the switches, and the transistor buffer and vmid follower that the model netlist keeps.
+
+The fitted model card, whose zero lets Ym keep rising above 1/tau, is not stable in transient. With
+no signal at tt, out left vmid by 1.79 V within 5 us. The transient runs therefore use the card with
+the zero folded into the pole (tau less 1/omega_c, no zero). At tt, code 1, it gives the same
+f-3dB (2832 Hz) and ripple (4.10 dB) as the fitted card. The model bench's f3db_err_pct is an AC
+figure of the fitted card, and so a linearization of a circuit that is not stable in transient.
+
+| Corner | Input (mVpp) | THD (%) | Gain at 1 kHz (dB) |
+|---|---|---|---|
+| tt | 50 | below 0.0009 | -8.96 |
+| tt | 100 | below 0.0012 | -8.96 |
+| tt | 200 | below 0.0026 | -8.96 |
+| tt | 300 | below 0.0042 | -8.96 |
+| tt | 400 | below 0.0059 | -8.96 |
+| slow | 400 | 0.0177 | -9.00 |
+| fast | 400 | 0.0027 | -8.88 |
+
+THD is taken at code 1 over the last four periods of a 1 kHz sine (12 ms at tt and fast, 30 ms at
+slow). The tt figures are bounds set by the residual of the settling tail. doc/thd_level.png plots
+the tt rows. At full scale the model reads 0.0059 % at tt, against 0.031 % for the transistor thd
+bench, so most of the transistor filter's distortion comes from its TAAs.
+
+| 200 samples, tt, code 1 | Mean | Sigma | Min | Max |
+|---|---|---|---|---|
+| f-3dB (Hz) | 2832.4 | 3.6 | 2823.3 | 2843.2 |
+| Ripple (dB) | 4.104 | 0.009 | 4.080 | 4.130 |
+
+The spread uses the kit's mismatch (seeds 1 to 200) on the resistors, MIM capacitors and the
+transistors that stay in the model netlist, with the fitted TAA card from the tt model run. The
+TAAs' own mismatch, and so their offset, is not in it.
+
+At slow, code 3, gmin stepping reaches a spurious solution of the kit's res_xhigh_po model: one
+Rbleed segment carries about 8 kV and its voltage coefficient makes it a negative resistance, with
+the test pin at 2.48 kV. Source stepping (`.option gminsteps=0`) reaches the normal point, and the
+records take the trim-code operating points that way. The transistor filter at slow, code 3
+reached its normal operating point in a scratch run. The sf crossing shows the same signature;
+source stepping was not tried there.
+
