@@ -102,15 +102,7 @@ proc sine {path} {
             error "model records: out leaves vmid by more than 1 V at [lindex $row 0] s in $path"
         }
     }
-    set tend [lindex $rows end 0]
-    set tstart [expr {$tend - 4.0 / $f0}]
-    set window {}
-    foreach row $rows {
-        set t [lindex $row 0]
-        if {$t >= $tstart - 1e-9 && $t < $tend - 1e-9} {
-            lappend window $row
-        }
-    }
+    set window [measure::last_periods $rows $f0 4]
     set times [measure::column $window 0]
     set output [measure::column $window 1]
     set input [measure::column $window 3]

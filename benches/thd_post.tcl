@@ -4,15 +4,7 @@ package require measure
 # last four periods, after the ladder has settled
 set f0 1000.0
 set rows [measure::read_table [file join $env(SIGNOFF_DIR) thd.dat] 6]
-set tend [lindex $rows end 0]
-set tstart [expr {$tend - 4.0 / $f0}]
-set window {}
-foreach row $rows {
-    set t [lindex $row 0]
-    if {$t >= $tstart - 1e-9 && $t < $tend - 1e-9} {
-        lappend window $row
-    }
-}
+set window [measure::last_periods $rows $f0 4]
 set times [measure::column $window 0]
 set out [measure::column $window 1]
 set in [measure::column $window 3]

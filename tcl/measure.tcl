@@ -138,6 +138,23 @@ proc measure::harmonic {times values f0 k} {
     return [expr {2.0 * hypot($re, $im) / $n}]
 }
 
+# rows of a table whose time (column 0) lies in the last `periods` periods of f0
+proc measure::last_periods {rows f0 periods} {
+    set tend [lindex $rows end 0]
+    set tstart [expr {$tend - double($periods) / $f0}]
+    if {[lindex $rows 0 0] > $tstart + 1e-9} {
+        error "measure: the run is shorter than $periods periods"
+    }
+    set window {}
+    foreach row $rows {
+        set t [lindex $row 0]
+        if {$t >= $tstart - 1e-9 && $t < $tend - 1e-9} {
+            lappend window $row
+        }
+    }
+    return $window
+}
+
 proc measure::mean {values} {
     set sum 0.0
     foreach v $values { set sum [expr {$sum + $v}] }

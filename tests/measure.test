@@ -79,6 +79,17 @@ test thd-offset {mean over whole periods gives the 3 mV offset} -body {
     near [expr {1e3 * ([measure::mean $out] - [measure::mean $mid])}] 3.0 1e-3
 } -result 1
 
+test last-periods-known {the last two periods of a 1 kHz record sampled at 10 us} -body {
+    set rows {}
+    for {set i 0} {$i <= 500} {incr i} { lappend rows [list [expr {$i * 1e-5}] $i] }
+    set window [measure::last_periods $rows 1000.0 2]
+    list [llength $window] [lindex $window 0 1] [lindex $window end 1]
+} -result {200 300 499}
+
+test last-periods-short {a run shorter than the periods asked for fails} -body {
+    measure::last_periods {{0.0 1} {0.001 2} {0.002 3}} 1000.0 4
+} -returnCodes error -match glob -result {*shorter than 4 periods*}
+
 test thd-partial {a record with a partial period fails} -body {
     lassign [thd_window thd_known.dat] t out
     measure::thd [lrange $t 0 end-30] [lrange $out 0 end-30] 1000.0
