@@ -17,16 +17,24 @@ xideal isrc iout ladder_ideal
 
 .control
 set num_threads=1
-save v(out) v(iout) v(vmid) v(test) v(avdd) i(vavdd)
+save v(out) v(iout) v(vmid) v(test) v(avdd) i(vavdd) v(xdut.vrf)
+
+* every state's operating point by gmin stepping from the nodesets, and where that lands
+* off mid-supply, once more by source stepping (until the next reset); the kit resistor's
+* voltage coefficient has spurious solutions that either one can reach
 op
+if (abs(v(vmid) - v(avdd)/2) > 0.3) | (abs(v(xdut.vrf) - v(vmid)) > 0.3) | (abs(v(test) - v(vmid)) > 0.3) | (abs(v(out) - v(vmid)) > 0.3) | (-i(vavdd) < 5u) | (-i(vavdd) > 60u)
+  option gminsteps=0
+  op
+end
+if (abs(v(vmid) - v(avdd)/2) > 0.3) | (abs(v(xdut.vrf) - v(vmid)) > 0.3) | (abs(v(test) - v(vmid)) > 0.3) | (abs(v(out) - v(vmid)) > 0.3) | (-i(vavdd) < 5u) | (-i(vavdd) > 60u)
+  echo error: the operating point at code 1 is off mid-supply or draws outside 5 to 60 ua
+  quit 1
+end
 let vmid_v = v(vmid)
 let out_dc_v = v(out)
 let idd_ua = -i(vavdd) * 1e6
 print vmid_v out_dc_v idd_ua
-if (abs(vmid_v - v(avdd)/2) > 0.3) | (abs(out_dc_v - vmid_v) > 0.3)
-  echo error: vmid or out is off mid-supply
-  quit 1
-end
 
 * production trim: each fdnr's test-mode null at code 1, the code from tcl/trim.tcl,
 * then the response at that code; the run keeps its mismatch across reset, which
@@ -35,6 +43,15 @@ alterparam sel0_level=1
 reset
 alter vin acmag=0
 alter itester acmag=1
+op
+if (abs(v(vmid) - v(avdd)/2) > 0.3) | (abs(v(xdut.vrf) - v(vmid)) > 0.3) | (abs(v(test) - v(vmid)) > 0.3) | (abs(v(out) - v(vmid)) > 0.3) | (-i(vavdd) < 5u) | (-i(vavdd) > 60u)
+  option gminsteps=0
+  op
+end
+if (abs(v(vmid) - v(avdd)/2) > 0.3) | (abs(v(xdut.vrf) - v(vmid)) > 0.3) | (abs(v(test) - v(vmid)) > 0.3) | (abs(v(out) - v(vmid)) > 0.3) | (-i(vavdd) < 5u) | (-i(vavdd) > 60u)
+  echo error: the operating point with d2 on the test pin is off mid-supply or draws outside 5 to 60 ua
+  quit 1
+end
 ac lin 1500 250 4.5k
 wrdata trim_tm2.dat mag(v(test)-v(vmid))
 alterparam sel0_level=0
@@ -42,6 +59,15 @@ alterparam sel1_level=1
 reset
 alter vin acmag=0
 alter itester acmag=1
+op
+if (abs(v(vmid) - v(avdd)/2) > 0.3) | (abs(v(xdut.vrf) - v(vmid)) > 0.3) | (abs(v(test) - v(vmid)) > 0.3) | (abs(v(out) - v(vmid)) > 0.3) | (-i(vavdd) < 5u) | (-i(vavdd) > 60u)
+  option gminsteps=0
+  op
+end
+if (abs(v(vmid) - v(avdd)/2) > 0.3) | (abs(v(xdut.vrf) - v(vmid)) > 0.3) | (abs(v(test) - v(vmid)) > 0.3) | (abs(v(out) - v(vmid)) > 0.3) | (-i(vavdd) < 5u) | (-i(vavdd) > 60u)
+  echo error: the operating point with d4 on the test pin is off mid-supply or draws outside 5 to 60 ua
+  quit 1
+end
 ac lin 1500 250 4.5k
 wrdata trim_tm4.dat mag(v(test)-v(vmid))
 alterparam sel1_level=0
@@ -49,6 +75,15 @@ alterparam sel2_level=1
 reset
 alter vin acmag=0
 alter itester acmag=1
+op
+if (abs(v(vmid) - v(avdd)/2) > 0.3) | (abs(v(xdut.vrf) - v(vmid)) > 0.3) | (abs(v(test) - v(vmid)) > 0.3) | (abs(v(out) - v(vmid)) > 0.3) | (-i(vavdd) < 5u) | (-i(vavdd) > 60u)
+  option gminsteps=0
+  op
+end
+if (abs(v(vmid) - v(avdd)/2) > 0.3) | (abs(v(xdut.vrf) - v(vmid)) > 0.3) | (abs(v(test) - v(vmid)) > 0.3) | (abs(v(out) - v(vmid)) > 0.3) | (-i(vavdd) < 5u) | (-i(vavdd) > 60u)
+  echo error: the operating point with d6 on the test pin is off mid-supply or draws outside 5 to 60 ua
+  quit 1
+end
 ac lin 1500 250 4.5k
 wrdata trim_tm6.dat mag(v(test)-v(vmid))
 alterparam sel2_level=0
@@ -56,6 +91,15 @@ alterparam sel3_level=1
 reset
 alter vin acmag=0
 alter itester acmag=1
+op
+if (abs(v(vmid) - v(avdd)/2) > 0.3) | (abs(v(xdut.vrf) - v(vmid)) > 0.3) | (abs(v(test) - v(vmid)) > 0.3) | (abs(v(out) - v(vmid)) > 0.3) | (-i(vavdd) < 5u) | (-i(vavdd) > 60u)
+  option gminsteps=0
+  op
+end
+if (abs(v(vmid) - v(avdd)/2) > 0.3) | (abs(v(xdut.vrf) - v(vmid)) > 0.3) | (abs(v(test) - v(vmid)) > 0.3) | (abs(v(out) - v(vmid)) > 0.3) | (-i(vavdd) < 5u) | (-i(vavdd) > 60u)
+  echo error: the operating point with d8 on the test pin is off mid-supply or draws outside 5 to 60 ua
+  quit 1
+end
 ac lin 1500 250 4.5k
 wrdata trim_tm8.dat mag(v(test)-v(vmid))
 alterparam sel3_level=0
@@ -71,6 +115,15 @@ alterparam ft1_level=$ft1
 reset
 alter itester acmag=0
 alter vin acmag=1
+op
+if (abs(v(vmid) - v(avdd)/2) > 0.3) | (abs(v(xdut.vrf) - v(vmid)) > 0.3) | (abs(v(test) - v(vmid)) > 0.3) | (abs(v(out) - v(vmid)) > 0.3) | (-i(vavdd) < 5u) | (-i(vavdd) > 60u)
+  option gminsteps=0
+  op
+end
+if (abs(v(vmid) - v(avdd)/2) > 0.3) | (abs(v(xdut.vrf) - v(vmid)) > 0.3) | (abs(v(test) - v(vmid)) > 0.3) | (abs(v(out) - v(vmid)) > 0.3) | (-i(vavdd) < 5u) | (-i(vavdd) > 60u)
+  echo error: the operating point at the trim code is off mid-supply or draws outside 5 to 60 ua
+  quit 1
+end
 ac dec 200 10 1.2meg
 wrdata ac.dat vdb(out) vdb(iout)
 .endc

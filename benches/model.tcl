@@ -320,6 +320,32 @@ if {[measure::printed [measure::read_prints [file join $dir ladder_transistor.lo
     error "model: the transistor filter draws too little current"
 }
 
+# the filter of model taas must also be stable in transient, or its ac is the linearization
+# of a circuit that does not exist: a 10 mV input step, and out must stay within 50 mV of
+# vmid for 30 us (the step itself moves out by under 10 mV; an oscillation of the fitted
+# card with its zero reached 1.8 V within 5 us)
+set log [ngspice ladder_model_step "filter of model taas, a 10 mV input step at trim code 1
+.include $header
+.include $model_netlist
+$fixture
+vin src srcb dc 0 pulse(0 10m 1u 100n 100n 1 2)
+rtester test 0 1g
+ctester test 0 10p
+.control
+set num_threads=1
+pre_osdi taa.osdi
+$save
+$checks
+tran 20n 30u
+let out_dev = abs(v(out) - v(vmid))
+let step_peak_mv = vecmax(out_dev) * 1e3
+print step_peak_mv
+.endc
+.end"]
+set step_peak [measure::printed [measure::read_prints $log] step_peak_mv]
+puts [format "model_step_peak_mv = %.6g" $step_peak]
+within model_step_peak_mv $step_peak 0 50
+
 # figures
 set rows [measure::read_table [file join $dir ladder_transistor.dat] 2]
 set transistor_pass [measure::at_freq [measure::column $rows 0] [measure::column $rows 1] 1000.0]

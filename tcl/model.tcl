@@ -23,11 +23,17 @@ proc model::admittance {f re im} {
     dict create g [number real $re] c [expr {[number imaginary $im] / (2.0 * acos(-1.0) * $f)}]
 }
 
-# ym / (2 s cs) of the macromodel at f, as {re im}
+# ym / (2 s cs) of the macromodel at f, as {re im}: the zero at a positive omega_c over the
+# lag's pole, or a negative omega_c folded into the lag, as va/taa.va takes them
 proc model::ym_ratio {f tau omega_c} {
     set w [expr {2.0 * acos(-1.0) * $f}]
     set zero_re 1.0
-    set zero_im [expr {$w / $omega_c}]
+    set zero_im 0.0
+    if {$omega_c > 0} {
+        set zero_im [expr {$w / $omega_c}]
+    } else {
+        set tau [expr {$tau - 1.0 / $omega_c}]
+    }
     set pole_re 1.0
     set pole_im [expr {$w * $tau}]
     set den [expr {$pole_re * $pole_re + $pole_im * $pole_im}]

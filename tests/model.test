@@ -47,9 +47,21 @@ test ratio-pole {ym / (2 s cs) at the lag's pole is 0.5 - 0.5j} -body {
     list [near $re 0.5 1e-9] [near $im -0.5 1e-9]
 } -result {1 1}
 
-test ratio-zero {a zero in the right half-plane lags} -body {
+test ratio-negative {a negative omega_c lags as a pole at -omega_c when there is no other lag} -body {
     lassign [model::ym_ratio 1e4 0 -1e6] re im
-    list [near $re 1.0 1e-12] [near $im [expr {-2.0 * $pi * 1e4 / 1e6}] 1e-12]
+    set x [expr {2.0 * $pi * 1e4 / 1e6}]
+    list [near $re [expr {1.0 / (1.0 + $x * $x)}] 1e-12] [near $im [expr {-$x / (1.0 + $x * $x)}] 1e-12]
+} -result {1 1}
+
+test ratio-positive {a positive omega_c is a zero that leads} -body {
+    lassign [model::ym_ratio 1e4 0 1e6] re im
+    list [near $re 1.0 1e-12] [near $im [expr {2.0 * $pi * 1e4 / 1e6}] 1e-12]
+} -result {1 1}
+
+test ratio-negative-folded {a negative omega_c adds 1/|omega_c| to the lag's time constant} -body {
+    lassign [model::ym_ratio 1e4 1e-6 -1e6] re im
+    set x [expr {2.0 * $pi * 1e4 * 2e-6}]
+    list [near $re [expr {1.0 / (1.0 + $x * $x)}] 1e-12] [near $im [expr {-$x / (1.0 + $x * $x)}] 1e-12]
 } -result {1 1}
 
 test fit-pure-lag {a pure lag gives its tau and no zero} -body {
@@ -69,13 +81,22 @@ test fit-extra-lead {10 mrad of lead at 3 kHz is a zero in the left half-plane} 
     expr {round([dict get $fit omega_c] / 1e3)}
 } -result 1885
 
-test fit-roundtrip {the fitted model meets the data at both frequencies} -body {
+test fit-roundtrip {the fitted model with a zero meets the data at the upper frequency} -body {
     set low [lag 1000 2e-6]
-    set high [lag 3000 2e-6 -0.004]
+    set high [lag 3000 2e-6 0.004]
     set fit [model::fit_ym 1000 {*}$low 3000 {*}$high]
     lassign [model::ym_ratio 3000 [dict get $fit tau] [dict get $fit omega_c]] re im
     near [expr {atan2($im, $re)}] [expr {atan2([lindex $high 1], [lindex $high 0])}] 1e-12
 } -result 1
+
+test fit-roundtrip-folded {the folded excess lag meets the upper frequency's phase to first order} -body {
+    set low [lag 1000 2e-6]
+    set high [lag 3000 2e-6 -0.004]
+    set fit [model::fit_ym 1000 {*}$low 3000 {*}$high]
+    lassign [model::ym_ratio 3000 [dict get $fit tau] [dict get $fit omega_c]] re im
+    set error [expr {atan2($im, $re) - atan2([lindex $high 1], [lindex $high 0])}]
+    list [expr {abs($error) < 5e-5}] [expr {[dict get $fit omega_c] < 0}]
+} -result {1 1}
 
 test fit-lead {ym that leads at the low frequency has no lag to fit} -body {
     model::fit_ym 1000 1.0 0.01 3000 1.0 -0.01

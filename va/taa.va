@@ -1,6 +1,9 @@
 // i(out) = ym (v(inp) - v(inn)), ym = 2 s cs (s + omega_c) / omega_c / (1 + s tau)
-// omega_c is signed: a negative value puts the zero in the right half-plane, which is
-// how the transistor taa's excess lag in the audio band shows up.
+// omega_c is signed, and a negative one is how the transistor taa's excess lag in the audio
+// band shows up. As a right-half-plane zero it lets ym rise without limit above 1/tau, and
+// the filter of model taas oscillates in transient (a second pole at -omega_c does too), so
+// a negative omega_c is folded into the lag: ym = 2 s cs / (1 + s (tau - 1 / omega_c)),
+// which has the same phase to first order.
 
 `include "disciplines.vams"
 
@@ -18,13 +21,19 @@ module taa_va(inp, inn, out, avdd, avss);
     parameter real go = 0 from [0:inf);
 
     real ym_current;
+    real lag_tau;
 
     analog begin
-        // follower lag, v(lag) = (v(inp) - v(inn)) / (1 + s tau), on a unit conductance
-        I(lag) <+ V(lag) - V(inp, inn) + tau * ddt(V(lag));
+        lag_tau = omega_c > 0 ? tau : tau - 1 / omega_c;
 
-        // zero at omega_c
-        I(shaped) <+ V(shaped) - V(lag) - ddt(V(lag)) / omega_c;
+        // follower lag, v(lag) = (v(inp) - v(inn)) / (1 + s lag_tau), on a unit conductance
+        I(lag) <+ V(lag) - V(inp, inn) + lag_tau * ddt(V(lag));
+
+        // zero at a positive omega_c
+        if (omega_c > 0)
+            I(shaped) <+ V(shaped) - V(lag) - ddt(V(lag)) / omega_c;
+        else
+            I(shaped) <+ V(shaped) - V(lag);
 
         // transadmittance 2 s cs, sourced out of out from both rails
         ym_current = 2 * cs * ddt(V(shaped));

@@ -307,3 +307,23 @@ lower-impedance side, are the next layout step.
   after each reset.
 - ngspice does not expand a variable name built from a loop variable ($rt{$n}); the fdnr bench
   spells out each FDNR.
+- At one tt mismatch sample the ac bench's trim search found no D8 test-mode null: its sweep fell
+  smoothly from 9.6 Mohm at 250 Hz. The operating point of that state was a spurious solution of
+  the kit's res_xhigh_po: units of the extracted fdnr2's rf serpentine carried up to 190 V, where
+  the voltage coefficient makes the body a negative resistance, with vrf at -0.70 V and 4.3 mA
+  flowing into avdd. The same state reached the normal point from another order of the same
+  deck, so gmin stepping was landing on it by chance. benches/fixture.inc now also sets nodesets
+  on each FDNR's rf taps (r1, r2), vi and nz, and the ac bench checks each state's operating
+  point (vmid, vrf and the test pin within 0.3 V, 5 to 60 uA in avdd) before its sweep. The
+  sample's D8 null is at 1661 Hz (`signoff sim signoff/ladder.toml ac --corner tt --samples 3`).
+
+## Model filter oscillating in transient
+- The fitted TAA card at tt and slow has a negative omega_c, and as the specification's zero in
+  the right half-plane it lets Ym rise above 1/tau without limit. The filter of model TAAs then
+  left vmid by 1.79 V within 5 us of a quiet start, so the model bench's f-3dB was the AC of a
+  circuit that does not settle.
+- A second pole at -omega_c in place of the zero has the same phase in the band, and oscillated
+  too (1.47 V within 100 us of a 10 mV input step at tt).
+- va/taa.va now folds a negative omega_c into the lag, tau less 1/omega_c, and keeps a positive
+  one as the zero. The model bench runs the step on the filter of model TAAs and requires out to
+  stay within 50 mV of vmid: 0.35 mV at tt and 0.76 mV at fast.

@@ -131,6 +131,18 @@ nodesets at the known DC levels (the top-level nets, each FDNR's node and vd, an
 chain). With them three testmode samples at tt that had overflowed ran to the end; the circuit is
 unchanged.
 
+Two more spurious solutions of the same model showed up later, each a unit driven far beyond the
+supply until its voltage coefficient turns it into a negative resistance or a current source.
+At one tt mismatch sample the extracted fdnr2's rf serpentine carried up to 190 V in the ac
+bench's D8 test state, which then showed no null. At the sf crossing the output buffer's Miller
+zero resistor, whose far end only capacitors hold at DC, sat at -9e14 V with out at avss and
+1.1 mA flowing into avdd. The fixture now also sets nodesets on each FDNR's rf taps, vi and nz,
+which clears the first. Nodesets on the Miller nodes did not clear the second, and source
+stepping does, while source stepping fails on the first. The ac and loop benches therefore check
+the operating point of every state (after each reset) and, where gmin stepping landed off
+mid-supply or outside the supply current's range, solve it once more by source stepping before
+the check that stops the run.
+
 ## Records of the filter of model TAAs
 
 `make model-records` runs the model bench at tt, slow and fast and then the filter of model TAAs
@@ -139,11 +151,17 @@ in one run of analysis/model_records.tcl (16 min 45 s of CPU, over the 15 minute
 model TAA is linear, so the model filter's distortion comes only from the kit's resistors and
 capacitors, the switches, and the transistor buffer and vmid follower that the model netlist keeps.
 
-The fitted model card, whose zero lets Ym keep rising above 1/tau, is not stable in transient. With
-no signal at tt, out left vmid by 1.79 V within 5 us. The transient runs therefore use the card with
-the zero folded into the pole (tau less 1/omega_c, no zero). At tt, code 1, it gives the same
-f-3dB (2832 Hz) and ripple (4.10 dB) as the fitted card. The model bench's f3db_err_pct is an AC
-figure of the fitted card, and so a linearization of a circuit that is not stable in transient.
+When these records were made, va/taa.va took a negative omega_c as the specification's zero in
+the right half-plane. That zero lets Ym keep rising above 1/tau, and the filter of model TAAs was
+not stable in transient: with no signal at tt, out left vmid by 1.79 V within 5 us. The records'
+transient runs therefore use the card with the zero folded into the pole (tau less 1/omega_c, no
+zero). At tt, code 1, it gives the same f-3dB (2832 Hz) and ripple (4.10 dB) as the zero. A
+second pole at -omega_c in place of the zero was tried in the model bench at tt and oscillated too
+(out 1.47 V from vmid within 100 us of a 10 mV input step). va/taa.va now folds a negative omega_c
+into the lag itself, and the model bench runs that 10 mV step for 30 us on the filter of model
+TAAs and requires out to stay within 50 mV of vmid (`signoff sim signoff/ladder.toml model
+--corner tt`: 0.35 mV, f3db_err_pct 1.68; at fast, where omega_c is positive and stays a zero,
+0.76 mV and 1.67).
 
 | Corner | Input (mVpp) | THD (%) | Gain at 1 kHz (dB) |
 |---|---|---|---|
