@@ -22,6 +22,11 @@ vtaa avdd avddt 0
 xdut inp inn out ib avddt 0 a1 a2 taa
 xwells a1 a2 avddt wells
 
+* the first newton pass drove rf2's voltage coefficient into overflow at fast, 85 c with high
+* passives, and ngspice's error voids the run although gmin stepping then converged; the
+* pass is skipped, as in the filter's benches
+.option noopiter
+
 * output current as a voltage, 1 V per uA, for .noise
 hout iout 0 vout 1e6
 

@@ -63,45 +63,50 @@ doc/failures.md).
 
 ![AC response at tt, slow and fast beside the ideal ladder](doc/ac_corners.png)
 
-Figures from the CI run of this revision (`signoff run signoff/ladder.toml`, on a clean clone),
-with FDNR D2 simulated from its extracted layout and the other blocks from their schematics. tt is
-3.3 V and 27 C, slow is ss, 3.15 V, -40 C with high passives, and fast is ff, 3.6 V, 85 C with low
-passives. The ac bench picks its own trim code from the test-mode nulls (codes 1, 0 and 3). Every
-row not met stands in signoff/pending, and the mismatch samples are in the run's
-build/signoff/ladder/report.json.
+The figures come from the CI run of commit 4e45b2a (`signoff run signoff/ladder.toml` in .ci/run
+on a clean clone, SIGNOFF OPEN with every failure on the pending list). They are transistor
+figures from the schematic. Benches of the whole filter (S+E) simulate FDNR D2 from its extracted
+layout, and block benches (S) run their block alone. tt is 3.3 V and 27 C, slow is ss, 3.15 V,
+-40 C with high passives, and fast is ff, 3.6 V, 85 C with low passives. The ac bench picks its
+own trim code from the test-mode nulls (codes 1, 0 and 3). doc/datasheet.md gives the mismatch
+figures and the remaining rows.
 
-| Row | Limit | tt | slow | fast | Bench |
-|---|---|---|---|---|---|
-| Passband ripple, 20 Hz to 0.9 f-3dB | at most 1.0 dB | 3.31, not met | 3.24, not met | 3.58, not met | ac |
-| f-3dB | 2.3 to 3.9 kHz | 2888 Hz | 2496 Hz | 3168 Hz | ac |
-| Stopband, 1.8 f-3dB to 1 MHz | at least 70 dB | 73.0 dB | 71.8 dB | 71.9 dB | ac |
-| Deviation from the ideal ladder | at most 0.5 dB | 3.86 dB, out of reach | | | ac |
-| THD, 1 kHz, 400 mVpp | at most 1 % | 0.031 % | 0.045 % | 0.017 % | thd |
-| Gain at 1 kHz | -7.0 to -5.0 dB | -8.28, not met | -8.29, not met | -8.24, not met | thd |
-| Output offset, untrimmed | reported | -0.05 mV | -0.22 mV | 1.21 mV | thd |
-| Output noise, 20 Hz to 3 kHz | at most 400 uVrms | 293 | 248 | 330 | noise |
-| Supply power, test mode off | at most 80 uW | 70.7 uW | | | power |
-| D2 to D8 from the test-mode null | within 10 % | -1.5 to 0.4 % | -1.1 to 1.7 % | -2.9 to -1.4 % | testmode |
-| Output buffer phase margin | at least 50 deg | 71.7 | 79.9 | 64.6 | buffer |
-| vmid and vrf follower phase margin | at least 50 deg | 65.5 | 66.0 | 65.2 | vmid |
-| Output movement 20 to 25 ms after a step | at most 1 mVpp | 0 | 0 | 0 | step |
-| Reference start-up, 1 us and 1 ms ramps | at most 1500 us | 0.88, 556 us | 0.89, 652 us | 0.82, 426 us | startup |
-| Reference current | at least 10 nA | 95.6 nA | 65.0 nA | 133 nA | startup |
-| FDNR loop margins in the ladder, D2 to D6 (own rows) | at least 45 deg | 39.7 to 44.9, not met | 43.1 to 49.6 | 36.1 to 41.9, not met | loop |
-| FDNR loop margins in the test connection (own rows) | at least 45 deg | 36.7 to 48.5, not met | 40.3 to 53.1 | 32.7 to 45.0, not met | loop |
-| FDNR ring after a ladder step (own row) | at most 1 mVpp | 0.48 | 0.38 | 0.54 | loop |
-| TAA saturation margin over its input range (own row) | at least 50 mV | 110 mV | -45 mV, not met | 43 mV, not met | taa |
+| Row | Limit | tt | slow | fast | Source | Bench |
+|---|---|---|---|---|---|---|
+| Passband ripple, 20 Hz to 0.9 f-3dB | at most 1.0 dB | 4.22, not met | 4.12, not met | 4.42, not met | S+E | ac |
+| f-3dB | 2.3 to 3.9 kHz | 2785 Hz | 2410 Hz | 3033 Hz | S+E | ac |
+| Stopband, 1.8 f-3dB to 1 MHz | at least 70 dB | 72.5 dB | 71.3 dB | 71.9 dB | S+E | ac |
+| Deviation from the ideal ladder | at most 0.5 dB | 5.61 dB, out of reach | | | S+E | ac |
+| THD, 1 kHz, 400 mVpp | at most 1 % | 0.030 % | 0.042 % | 0.017 % | S+E | thd |
+| Gain at 1 kHz | -7.0 to -5.0 dB | -8.97, not met | -9.00, not met | -8.92, not met | S+E | thd |
+| Output offset, untrimmed | reported | -0.05 mV | -0.21 mV | 1.70 mV | S+E | thd |
+| Output noise, 20 Hz to 3 kHz | at most 400 uVrms | 288 | 243 | 325 | S+E | noise |
+| Supply power, test mode off | at most 80 uW | 70.6 uW | | | S+E | power |
+| D2 to D8 from the test-mode null | within 10 % | -3.4 to 0.4 % | -3.0 to 1.7 % | -4.7 to -1.6 % | S+E | testmode |
+| Output buffer phase margin | at least 50 deg | 71.7 | 79.9 | 64.6 | S | buffer |
+| vmid follower phase margin | at least 50 deg | 65.5 | 66.0 | 65.2 | S | vmid |
+| Signal on vmid, 5 kHz to 1 MHz (own row) | at most -80 dB | -81.0 | -82.8 | -78.4, not met | S+E | vmid_signal |
+| Output movement 20 to 25 ms after a step | at most 1 mVpp | 0.000 | 0.001 | 0.000 | S+E | step |
+| Reference start-up, 1 us and 1 ms ramps | at most 1500 us | 0.89, 551 us | 0.88, 663 us | 0.82, 426 us | S+E | startup |
+| Reference current | at least 10 nA | 95.6 nA | 65.0 nA | 133 nA | S+E | startup |
+| FDNR loop margins in the ladder, D2 to D6 (own rows) | at least 45 deg | 40.1 to 46.7, not met | 43.5 to 52.4, not met | 36.4 to 46.3, not met | S+E | loop |
+| FDNR loop margins in the test connection (own rows) | at least 45 deg | 36.1 to 57.9, not met | 40.7 to 63.1, not met | 33.0 to 57.5, not met | S+E | loop |
+| FDNR ring after a ladder step (own row) | at most 1 mVpp | 0.48 | 0.38 | 0.54 | S+E | loop |
+| TAA saturation margin (own row) | at least 50 mV | 214 mV | 62.5 mV | 70.3 mV | S | taa |
+| FDNRs visited in test mode, sequencer in d_cosim | 4 | 4 | 4 | 4 | S+E, RTL | sequence |
+| Test time | at most 100 ms | 82.6 ms | 82.6 ms | 82.6 ms | S+E, RTL | sequence |
+| Model f-3dB against transistors | within 3 % | +1.68 % | +1.46 % | +1.67 % | model, S+E | model |
 
-Under mismatch (ten or eight samples at tt) the stopband, f-3dB, THD and D rows are met, and the
-output offset spans -346 to +382 mV (mean and 3 sigma), from the TAAs' output currents into the
-ladder's 17 Mohm.
-The drawn D2 alone (signoff/fdnr.toml) is DRC and LVS clean, 217,000 um2, with its D at 1 kHz
-+2.9 % from 4 Cs^2 Rt at tt.
+Under mismatch at tt (ten samples, eight for THD) the f-3dB (2777 to 2797 Hz), stopband (71.5 to
+72.7 dB), THD (0.024 to 0.045 %) and D (worst 2.2 to 4.7 %) rows are met, the ripple reads 4.19
+to 4.24 dB, and the output offset spans -233 to +262 mV (mean and 3 sigma). The sequencer's
+bench has 0 failures and its reset test 0 unknown outputs, and the stock OpenROAD flow routes it
+with 0 violations, 77.2 ns of setup slack and 0.10 ns of hold slack at a 100 ns clock. The drawn
+D2 alone (signoff/fdnr.toml, SIGNOFF PASS) is DRC and LVS clean, 217,800 um2.
 
 The passband rows are missed because each FDNR carries a node capacitor for loop margin, and that
-capacitor is FDNR loss. With the schematic D2 (2.9 pF) the ripple is 1.94 dB at tt; the drawn D2
-needs 6 pF because its extracted capacitance cost 30 degrees of margin (doc/failures.md). The
-sequencer, the Verilog-A model, the production procedure and the datasheet are not built yet.
+capacitor is FDNR loss. With the schematic D2 (2.9 pF) the ripple was 1.94 dB at tt; the drawn D2
+needs 6 pF because its extracted capacitance cost 30 degrees of margin (doc/failures.md).
 
 ## Sign-off and commands
 

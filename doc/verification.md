@@ -27,7 +27,7 @@ the 8 cores at the time, so they are upper bounds.
 | bias | 40 | 3 corners |
 | fdnr (not used by a row) | 120 | none |
 | fdnr_d in signoff/fdnr.toml, extracted | 10 | 3 corners |
-| model (TAA block runs, both ladders) | 20 | 3 corners |
+| model (TAA block runs, both ladders, the model filter's step) | 40 | 3 corners |
 | sequence (82 ms transient with the sequencer in d_cosim) | 120 to 135 | 3 corners |
 | logic (testbench and reset test in Icarus) | 2 | once |
 | flow (stock flow on sky130hd, then timing at both corners) | 110 (90 wall, 2 cores) | once |
