@@ -35,7 +35,7 @@ xn4 o1 d1 avss avss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.5
 xn6 out o1 avss avss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xp7 out ib avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=26 l=8 ad=7.54 as=7.54 pd=52.58 ps=52.58
 
-* miller compensation, 7.9 pF, as the vmid follower's for the same 60 pF load
+* miller compensation, 7.9 pF, as the vmid follower's
 xrz o1 oz avss sky130_fd_pr__res_xhigh_po_0p35 l=10
 xcc oz out sky130_fd_pr__cap_mim_m3_1 w=63 l=63
 .ends vrfamp
@@ -66,9 +66,14 @@ xcr2 vrf avss sky130_fd_pr__cap_mim_m3_1 w=86.6 l=86.6
 xcr3 vrf avss sky130_fd_pr__cap_mim_m3_1 w=86.6 l=86.6
 xcr4 vrf avss sky130_fd_pr__cap_mim_m3_1 w=86.6 l=86.6
 
-* 60 pF reservoir on vmid
+* 120 pF reservoir on vmid: with 60 pF its signal peaked at -78.4 db of the input near 400 khz
+* at fast, far above the follower's 17 khz crossover, where only this capacitor holds it
 xcv1 vmid avss sky130_fd_pr__cap_mim_m3_1 w=86.6 l=86.6
 xcv2 vmid avss sky130_fd_pr__cap_mim_m3_1 w=86.6 l=86.6
 xcv3 vmid avss sky130_fd_pr__cap_mim_m3_1 w=86.6 l=86.6
 xcv4 vmid avss sky130_fd_pr__cap_mim_m3_1 w=86.6 l=86.6
+xcv5 vmid avss sky130_fd_pr__cap_mim_m3_1 w=86.6 l=86.6
+xcv6 vmid avss sky130_fd_pr__cap_mim_m3_1 w=86.6 l=86.6
+xcv7 vmid avss sky130_fd_pr__cap_mim_m3_1 w=86.6 l=86.6
+xcv8 vmid avss sky130_fd_pr__cap_mim_m3_1 w=86.6 l=86.6
 .ends vmid

@@ -66,8 +66,9 @@ plan.
    * - R8
      - Every ladder ground is vmid, so out follows vmid in the stopband
      - blocks stopband at slow
-     - 60 pF on vmid, and the RF return currents moved to vrf (S3)
-     - stopband rows, vmid_pm row
+     - 60 pF on vmid, raised to 120 pF for the vmid_quiet row, and the RF return currents moved
+       to vrf (S3)
+     - stopband rows, vmid_pm and vmid_quiet rows
    * - R9
      - A 32.768 kHz sequencer clock gives over 5,000 edges in the 80 ms sequence transient
      - blocks the CI time aim

@@ -31,7 +31,7 @@ doc/failures.md).
                                                                       vd ─► lead-lag ─► TAA2 ─► node
                                                                       node ── 40k ── Cn ── avss
  bias: beta multiplier, one 100 nA sink per TAA and follower
- vmid: divider and two followers, vmid (quiet, 60 pF) and vrf (RF returns, 60 pF)
+ vmid: divider and two followers, vmid (quiet, 120 pF) and vrf (RF returns, 60 pF)
  ftrim[1:0], sel[3:0]: 1.8 V logic through level shifters
 ```
 
@@ -42,7 +42,7 @@ doc/failures.md).
 | rtrim | cells/rtrim.spice | ladder resistor as 0.88 R plus 0.12 R and 0.24 R segments shorted by ftrim |
 | bias | cells/bias.spice | beta multiplier (K = 8) in weak inversion with start-up, eleven cascoded 100 nA sinks |
 | opamp | cells/opamp.spice | two-stage Miller output buffer |
-| vmid | cells/vmid.spice | divider, vmid and vrf followers with 60 pF each |
+| vmid | cells/vmid.spice | divider, vmid and vrf followers with 120 pF and 60 pF |
 | lshift, tgate, testmux | cells/*.spice | level shifter, switch, test multiplexer with Rtest (4 Mohm) and Rbleed (10 Mohm) |
 | yucladderfilter | cells/yucladderfilter.spice | the top |
 

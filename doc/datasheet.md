@@ -36,7 +36,7 @@ a sequencer steps through the four FDNRs in 82 ms.
 | FDNR D2 to D8 | TAA1 into RF, a lead-lag (2 Mohm, 20 pF, 8 Mohm) into TAA2, TAA2 back to the node, and a 4.0 to 6.1 pF node capacitor behind 40 kohm for loop margin | 2.1 uA each TAA |
 | bias | self-biased beta multiplier (K = 8) in weak inversion with start-up, eleven cascoded 100 nA sinks | |
 | buffer | two-stage Miller amplifier in unity gain | |
-| vmid | divider and two followers: vmid (the ladder's ground, 60 pF) and vrf (RF returns, 60 pF) | |
+| vmid | divider and two followers: vmid (the ladder's ground, 120 pF) and vrf (RF returns, 60 pF) | |
 | test multiplexer | four switch pairs with level shifters, Rtest (4 Mohm) and Rbleed (10 Mohm) | leakage |
 | sequencer | steps sel through D2, D4, D6 and D8, synthesised on sky130_fd_sc_hd | |
 

@@ -327,3 +327,11 @@ lower-impedance side, are the next layout step.
 - va/taa.va now folds a negative omega_c into the lag, tau less 1/omega_c, and keeps a positive
   one as the zero. The model bench runs the step on the filter of model TAAs and requires out to
   stay within 50 mV of vmid: 0.35 mV at tt and 0.76 mV at fast.
+
+## Signal on vmid at fast
+- vmid_quiet read -78.4 dB at fast against -80 (met at tt and slow). The peak sits near 400 kHz,
+  far above the vmid follower's 17 kHz crossover, so neither twice its tail current (-78.4 dB)
+  nor twice its output stage (-78.6 dB) moved it (scratch copies of the vmid_signal run at fast).
+- Twice the reservoir, 120 pF on vmid, reads -84.1 dB at fast, -86.6 at tt and -88.1 at slow.
+  The vmid follower's margin at fast went to 68.7 degrees, and vmid_pm, the worse of vmid's and
+  vrf's, is unchanged at 65.2 degrees. The cost is 60 pF of MIM, about 30,000 um2.

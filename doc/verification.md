@@ -33,9 +33,11 @@ the 8 cores at the time, so they are upper bounds.
 | flow (stock flow on sky130hd, then timing at both corners) | 110 (90 wall, 2 cores) | once |
 
 A whole `signoff run signoff/ladder.toml` in the working tree took 9 min 43 s on 8 cores. The last
-whole CI run (.ci/run on a clean clone, 8 cores: unit tests, layout, both configurations) took
-640 s and ended SIGNOFF PASS for signoff/fdnr.toml and SIGNOFF OPEN for signoff/ladder.toml, with
-everything that failed on the pending list and the three planted faults caught.
+whole CI run (.ci/run on a clean clone of commit 4e45b2a, 8 cores: unit tests, layout, both
+configurations) took 1253 s, with one loop bench of the crossings sharing the cores for its first
+five minutes. It ended SIGNOFF PASS for signoff/fdnr.toml and SIGNOFF OPEN for
+signoff/ladder.toml, with everything that failed on the pending list and the four planted faults
+caught.
 
 ## FDNR macromodel study
 
