@@ -30,15 +30,15 @@ a sequencer steps through the four FDNRs in 82 ms.
         vd ─► lead-lag ─► TAA2 ─► node,  node ── 40 kohm ── Cn ── avss
 ```
 
-| Block | Function | Supply current at tt |
-|---|---|---|
-| ladder | RL1 to RL7, RA, RB and the two 36 pF C0, each resistor trimmed by ftrim | |
-| FDNR D2 to D8 | TAA1 into RF, a lead-lag (2 Mohm, 20 pF, 8 Mohm) into TAA2, TAA2 back to the node, and a 4.0 to 6.1 pF node capacitor behind 40 kohm for loop margin | 2.1 uA each TAA |
-| bias | self-biased beta multiplier (K = 8) in weak inversion with start-up, eleven cascoded 100 nA sinks | |
-| buffer | two-stage Miller amplifier in unity gain | |
-| vmid | divider and two followers: vmid (the ladder's ground, 120 pF) and vrf (RF returns, 60 pF) | |
-| test multiplexer | four switch pairs with level shifters, Rtest (4 Mohm) and Rbleed (10 Mohm) | leakage |
-| sequencer | steps sel through D2, D4, D6 and D8, synthesised on sky130_fd_sc_hd | |
+| Block | Function |
+|---|---|
+| ladder | RL1 to RL7, RA, RB and the two 36 pF C0, each resistor trimmed by ftrim |
+| FDNR D2 to D8 | TAA1 into RF, a lead-lag (2 Mohm, 20 pF, 8 Mohm) into TAA2, TAA2 back to the node, and a 4.0 to 6.1 pF node capacitor behind 40 kohm for loop margin. Each TAA draws 2.1 uA at tt. |
+| bias | self-biased beta multiplier (K = 8) in weak inversion with start-up, eleven cascoded 100 nA sinks |
+| buffer | two-stage Miller amplifier in unity gain |
+| vmid | divider and two followers: vmid (the ladder's ground, 120 pF) and vrf (RF returns, 60 pF) |
+| test multiplexer | four switch pairs with level shifters, Rtest (4 Mohm) and Rbleed (10 Mohm) |
+| sequencer | steps sel through D2, D4, D6 and D8, synthesised on sky130_fd_sc_hd |
 
 The whole filter draws 21.4 uA at tt, 3.3 V (ac bench).
 
@@ -235,15 +235,14 @@ printed on every CI run.
 | Passband ripple, every corner and sample | at most 1.0 dB | 4.12 dB at slow, 4.42 dB at fast | FDNR loss from the node capacitors that hold each loop near 40 to 45 degrees. Three recorded attempts at the FDNR passband are in doc/failures.md. |
 | Gain at 1 kHz | -7.0 to -5.0 dB | -8.92 dB at fast | the same FDNR loss |
 | Deviation from the ideal ladder | at most 0.5 dB | 5.61 dB at tt | out of reach after three recorded attempts (doc/attempts/ideal_match-1.md to -3.md) |
-| Signal on vmid | at most -80 dB | -78.4 dB at fast (met at tt and slow) | vmid's output impedance of 9 to 20 kohm at 5 kHz, against 500 ohm in the plan |
 | FDNR D2 loop margin in the ladder | at least 45 deg | 36.4 to 43.5 deg | the drawn D2's extracted capacitance. Its extraction has no well junction, so silicon is expected lower. |
 | FDNR D6 loop margin in the ladder | at least 45 deg | 40.9 at tt, 40.1 at fast (47.1 at slow) | the trade of node capacitance against passband loss (doc/failures.md) |
 | FDNR D8 loop margin in the ladder | at least 45 deg | no figure | its loop gain peaks near 12 dB, below the 20 dB that the margin measurement requires. Its ring after a step is 0.54 mVpp or less. |
 | FDNR loop margins in the test connection, D2, D4, D6 | at least 45 deg | D2 33.0 to 40.7, D4 40.9 to 47.8, D6 34.6 to 42.8 deg | the same trade. These loops are closed only while a part is under test. |
 | Stopband, stretch | at least 90 dB | 72.5 dB at tt | the response's rise to about -80 dB above 50 kHz |
+| TAA saturation margin at two crossings | at least 50 mV (own row) | 39 mV at ss, -40 C, low passives; 48 mV at ff, 85 C, high passives | met at the locked corners (62.5 mV at slow); the crossings are run outside CI (doc/verification.md) |
 
-Every FDNR's ring after a
-ladder step is below 0.6 mVpp at every corner, and the output settles to within 0.001 mVpp after
+Every FDNR's ring after a ladder step is below 0.6 mVpp at every corner, and the output settles to within 0.001 mVpp after
 an input step, so no loop oscillates in the runs made. The margins are still short of the
 45 degrees asked for.
 

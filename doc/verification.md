@@ -73,35 +73,38 @@ the final one by the loop bench on the top cell.
 ## Crossings
 
 analysis/crossings.toml holds the crossings of the specification's ranges as corners, and `make
-crossings` runs each block's shortest bench at each of them on the schematic (fdnr2 included). The
-figures below are from that run of this revision's netlist; a blank cell is a run that gave no
-value.
+crossings` runs each block's shortest bench at each of them on the schematic (fdnr2 included, with
+its 6.0 pF node capacitor). The figures below are from one run of this revision's netlist, with
+120 pF on vmid; the five corners ran side by side, each bench in turn, with the same commands as
+`make crossings`.
 
 | Bench, figure | slow, -40 C, low passives | fast, 85 C, high passives | fast, 85 C, 3.15 V | sf, tt passives | fs, tt passives |
 |---|---|---|---|---|---|
-| taa, smallest saturation margin (mV) | -54 | 22 | 36 | 6 | 82 |
-| taa, Ym phase at 3 kHz (mrad) | -26 | -35 | -32 | -30 | -30 |
+| taa, smallest saturation margin (mV) | 39, below 50 | 48, below 50 | 64 | 129 | 83 |
+| taa, Ym phase at 3 kHz (mrad) | -26 | -35 | -31 | -30 | -30 |
 | bias, output current (nA) | 90.2 | 104.5 | 117.1 | 99.4 | 99.8 |
-| bias, gm Rb NMOS / PMOS follower | 6.74 / 6.38 | 6.97 / 6.98 | 6.81 / 6.73 | 6.95 / 6.73 | 6.82 / 6.78 |
+| bias, gm Rb NMOS / PMOS follower | 6.73 / 6.37 | 6.97 / 6.99 | 6.81 / 6.74 | 6.94 / 6.72 | 6.82 / 6.78 |
 | buffer, phase margin (deg) | 69.0 | 74.8 | 69.7 | 71.1 | 72.2 |
-| vmid, output impedance at 5 kHz (kohm) | 8.8 | 19.7 | 17.9 | 14.4 | 13.3 |
+| vmid, output impedance at 5 kHz (kohm) | 8.9 | 20.5 | 18.5 | 14.8 | 13.7 |
+| vmid and vrf followers, phase margin (deg) | 66.9, 64.0 | 70.3, 66.8 | 69.5, 66.0 | 68.4, 65.4 | 69.3, 65.6 |
 | lshift, rise and fall delay (ns) | 1.71, 4.88 | 0.76, 3.45 | 1.29, 4.45 | 0.88, 4.20 | 1.56, 4.26 |
-| ac, trim code | 3 | 0 | 1 | | 1 |
-| ac, ripple (dB) | 2.47 | 1.75 | 2.14 | | 2.06 |
-| ac, f-3dB (Hz) | 3223 | 2597 | 2972 | | 2963 |
-| ac, stopband (dB) | 80.5 | 81.0 | 81.3 | | 81.1 |
-| loop, FDNR margins in the ladder (deg) | 36 to 41 | 31 to 35 | 33 to 37 | | 32 to 37 |
-| loop, margins in the test connection (deg) | 32 to 44 | 27 to 39 | 29 to 41 | | 28 to 41 |
+| ac, trim code | 3 | 0 | 1 | 1 | 1 |
+| ac, ripple (dB) | 4.29 | 3.69 | 4.00 | 3.97 | 3.98 |
+| ac, f-3dB (Hz) | 3061 | 2508 | 2846 | 2839 | 2844 |
+| ac, stopband (dB) | 79.1 | 79.5 | 79.9 | 78.8 | 79.6 |
+| loop, FDNR margins in the ladder, D2 to D6 (deg) | 79.1, 53.7, 47.5 | 67.0, 45.8, 40.5 | 72.8, 49.7, 44.0 | 71.4, 48.2, 42.4 | 68.7, 45.6, 39.9 |
+| loop, margins in the test connection, D2 to D8 (deg) | 74.7, 48.5, 42.2, 64.6 | 63.0, 41.0, 36.0, 56.4 | 68.5, 44.7, 39.2, 60.4 | 67.1, 43.0, 37.5, 59.4 | 64.4, 40.5, 35.2, 56.8 |
+| loop, largest FDNR ring after a step (mVpp) | 0.57 | 0.41 | 0.52 | 0.39 | 0.51 |
 
-At sf the ac and loop benches' DC operating point is a false solution. In the ac bench it has
-the test pin at 2.5 kV, vmid at -0.77 V and -1.1 mA flowing into avdd, and without `.option
-noopiter` a different one with out at avdd; nodesets on the buffer's nodes did not change it.
-The circuit itself is sound there: the startup bench at sf (1 ms ramp, a scratch configuration
-with analysis/crossings.toml's corners) started the reference in 461 us and left the filter's
-nodes within 1.6 mV of mid-supply. No AC figure was obtained at sf, and the crossing stays listed
-in signoff/pending. The TAA's saturation margin misses its 50 mV
-at the slow-cold, fast-hot and sf crossings, as it does at the locked slow and fast corners. The
-trim codes follow the passives as intended (code 3 with low passives, code 0 with high ones).
+The ac and loop benches at sf used to stop on a false DC operating point (the test pin at 2.5 kV,
+out at avss, -1.1 mA into avdd), from the output buffer's Miller zero resistor. They now solve a
+state's operating point once more by source stepping where gmin stepping lands off mid-supply,
+and the sf column is complete. Where a row's figure misses at a crossing it misses at a locked
+corner too, except the TAA's saturation margin: 39 mV at slow and cold with low passives and
+48 mV at fast and hot with high passives, against the 50 mV of its own row, which is met at tt,
+slow and fast. That case stands in signoff/pending. The D2 margins here are the schematic D2's;
+the drawn D2 reads 36 to 44 degrees at the locked corners. The trim codes follow the passives as
+intended (code 3 with low passives, code 0 with high ones).
 
 The level shifter was also run at ss, -40 C, avdd 3.6 V, vddl 1.62 V (delays 1.93 and 4.44 ns) on
 the first netlist and still switched at vddl 1.10 V there, and at fs down to about 1.13 V. Those
