@@ -3,11 +3,14 @@
 xlt0 ftrim0 t0 t0b vddl avdd avss lshift
 xlt1 ftrim1 t1 t1b vddl avdd avss lshift
 
-* source termination: C0 in parallel with RA
+* source termination: 1.5 C0 in parallel with RA. The fdnrs' node capacitors take a flat
+* 3 db of the passband, and terminations of 1.5 C0 and 0.75 C0 win it back
 xci1 in na sky130_fd_pr__cap_mim_m3_1 w=67.08 l=67.08
 xci2 in na sky130_fd_pr__cap_mim_m3_1 w=67.08 l=67.08
 xci3 in na sky130_fd_pr__cap_mim_m3_1 w=67.08 l=67.08
 xci4 in na sky130_fd_pr__cap_mim_m3_1 w=67.08 l=67.08
+xci5 in na sky130_fd_pr__cap_mim_m3_1 w=67.08 l=67.08
+xci6 in na sky130_fd_pr__cap_mim_m3_1 w=67.08 l=67.08
 xra in na t0 t0b t1 t1b avdd avss rtrim r=29.47e6 rsw=0.95e3
 
 * series arms
@@ -30,12 +33,13 @@ xf4 d4 d4 vmid vrf ib2 ib3 t0 t0b t1 t1b avdd avss fdnr4
 xf6 d6 d6 vmid vrf ib4 ib5 t0 t0b t1 t1b avdd avss fdnr6
 xf8 d8 d8 vmid vrf ib6 ib7 t0 t0b t1 t1b avdd avss fdnr8
 
-* load termination: C0 in parallel with RB
+* load termination: 0.75 C0 in parallel with RB. RB sets the dc gain to the passband's
+* -6.3 db rather than -6 db, because with RB = RA + RL1 + RL3 + RL5 + RL7 the bleed path
+* stood 3 db above the lossy passband and made most of the ripple
 xco1 n7 vmid sky130_fd_pr__cap_mim_m3_1 w=67.08 l=67.08
 xco2 n7 vmid sky130_fd_pr__cap_mim_m3_1 w=67.08 l=67.08
 xco3 n7 vmid sky130_fd_pr__cap_mim_m3_1 w=67.08 l=67.08
-xco4 n7 vmid sky130_fd_pr__cap_mim_m3_1 w=67.08 l=67.08
-xrb n7 vmid t0 t0b t1 t1b avdd avss rtrim r=38.06e6 rsw=0.95e3
+xrb n7 vmid t0 t0b t1 t1b avdd avss rtrim r=35.7e6 rsw=0.95e3
 
 * output buffer, mid-supply, reference
 xbuf n7 out out ib8 avdd avss opamp

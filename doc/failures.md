@@ -335,3 +335,19 @@ lower-impedance side, are the next layout step.
 - Twice the reservoir, 120 pF on vmid, reads -84.1 dB at fast, -86.6 at tt and -88.1 at slow.
   The vmid follower's margin at fast went to 68.7 degrees, and vmid_pm, the worse of vmid's and
   vrf's, is unchanged at 65.2 degrees. The cost is 60 pF of MIM, about 30,000 um2.
+
+## Passband: the bleed path and the terminations
+- With RB = RA + RL1 + RL3 + RL5 + RL7 the DC gain is -6.0 dB, while the node capacitors, which
+  are shunt capacitors of the transformed ladder and so a flat loss, hold the passband near
+  -9 dB. Most of the 4.2 dB of ripple was that step between 50 and 500 Hz, not the band edge.
+- RB alone set for a DC gain equal to the passband's (21.5 Mohm) read 1.17 dB of ripple at tt on
+  the schematic D2, and the gain stayed at -8.9 dB. Scaling RL1, RL3, RL5 or RL7, or RL2, RL4 and
+  RL6 together, by 0.95 moved the ripple by 0.06 dB at most, and RA halved without RB read 3.56 dB.
+- Terminations of unequal capacitance win the flat loss back. Input and output units of 4 and 3
+  read -7.8 dB and 1.10 dB, 5 and 3 read -6.9 dB and 1.19 dB, 6 and 4 read -7.4 dB and 1.40 dB,
+  and 6 and 3 read -6.2 dB and 1.28 dB, each with RB set for the matching DC gain. These are
+  scratch runs of the ac bench at tt on the schematic D2.
+- The design takes 6 and 3 units (54 and 27 pF) with RB at 35.7 Mohm. With the drawn D2 the ripple
+  reads 1.52, 1.48 and 1.75 dB at tt, slow and fast, and the 1 kHz gain -6.5 dB at slow (thd
+  bench). What is left is the FDNR loss at the band edge, from 2 kHz to 0.9 f-3dB, which none of
+  the ladder's own elements moved.
