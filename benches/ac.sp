@@ -20,14 +20,22 @@ set num_threads=1
 save v(out) v(iout) v(vmid) v(test) v(avdd) i(vavdd) v(xdut.vrf)
 
 * every state's operating point by gmin stepping from the nodesets, and where that lands
-* off mid-supply, once more by source stepping (until the next reset); the kit resistor's
-* voltage coefficient has spurious solutions that either one can reach
+* off mid-supply, once more by source stepping, and then by gmin stepping down to 1e-11 s
+* only (each until the next reset). The kit resistor's voltage coefficient has spurious
+* solutions that any one of them can reach. out may sit 0.8 v from vmid, since the untrimmed
+* output offset is a reported figure and reaches 0.3 v under mismatch.
 op
-if (abs(v(vmid) - v(avdd)/2) > 0.3) | (abs(v(xdut.vrf) - v(vmid)) > 0.3) | (abs(v(test) - v(vmid)) > 0.3) | (abs(v(out) - v(vmid)) > 0.3) | (-i(vavdd) < 5u) | (-i(vavdd) > 60u)
+if (abs(v(vmid) - v(avdd)/2) > 0.3) | (abs(v(xdut.vrf) - v(vmid)) > 0.3) | (abs(v(test) - v(vmid)) > 0.3) | (abs(v(out) - v(vmid)) > 0.8) | (-i(vavdd) < 5u) | (-i(vavdd) > 60u)
   option gminsteps=0
   op
 end
-if (abs(v(vmid) - v(avdd)/2) > 0.3) | (abs(v(xdut.vrf) - v(vmid)) > 0.3) | (abs(v(test) - v(vmid)) > 0.3) | (abs(v(out) - v(vmid)) > 0.3) | (-i(vavdd) < 5u) | (-i(vavdd) > 60u)
+if (abs(v(vmid) - v(avdd)/2) > 0.3) | (abs(v(xdut.vrf) - v(vmid)) > 0.3) | (abs(v(test) - v(vmid)) > 0.3) | (abs(v(out) - v(vmid)) > 0.8) | (-i(vavdd) < 5u) | (-i(vavdd) > 60u)
+  echo note: operating point with gmin at 1e-11
+  option gminsteps=10
+  option gmin=1e-11
+  op
+end
+if (abs(v(vmid) - v(avdd)/2) > 0.3) | (abs(v(xdut.vrf) - v(vmid)) > 0.3) | (abs(v(test) - v(vmid)) > 0.3) | (abs(v(out) - v(vmid)) > 0.8) | (-i(vavdd) < 5u) | (-i(vavdd) > 60u)
   echo error: the operating point at code 1 is off mid-supply or draws outside 5 to 60 ua
   quit 1
 end
@@ -44,11 +52,17 @@ reset
 alter vin acmag=0
 alter itester acmag=1
 op
-if (abs(v(vmid) - v(avdd)/2) > 0.3) | (abs(v(xdut.vrf) - v(vmid)) > 0.3) | (abs(v(test) - v(vmid)) > 0.3) | (abs(v(out) - v(vmid)) > 0.3) | (-i(vavdd) < 5u) | (-i(vavdd) > 60u)
+if (abs(v(vmid) - v(avdd)/2) > 0.3) | (abs(v(xdut.vrf) - v(vmid)) > 0.3) | (abs(v(test) - v(vmid)) > 0.3) | (abs(v(out) - v(vmid)) > 0.8) | (-i(vavdd) < 5u) | (-i(vavdd) > 60u)
   option gminsteps=0
   op
 end
-if (abs(v(vmid) - v(avdd)/2) > 0.3) | (abs(v(xdut.vrf) - v(vmid)) > 0.3) | (abs(v(test) - v(vmid)) > 0.3) | (abs(v(out) - v(vmid)) > 0.3) | (-i(vavdd) < 5u) | (-i(vavdd) > 60u)
+if (abs(v(vmid) - v(avdd)/2) > 0.3) | (abs(v(xdut.vrf) - v(vmid)) > 0.3) | (abs(v(test) - v(vmid)) > 0.3) | (abs(v(out) - v(vmid)) > 0.8) | (-i(vavdd) < 5u) | (-i(vavdd) > 60u)
+  echo note: operating point with gmin at 1e-11
+  option gminsteps=10
+  option gmin=1e-11
+  op
+end
+if (abs(v(vmid) - v(avdd)/2) > 0.3) | (abs(v(xdut.vrf) - v(vmid)) > 0.3) | (abs(v(test) - v(vmid)) > 0.3) | (abs(v(out) - v(vmid)) > 0.8) | (-i(vavdd) < 5u) | (-i(vavdd) > 60u)
   echo error: the operating point with d2 on the test pin is off mid-supply or draws outside 5 to 60 ua
   quit 1
 end
@@ -60,11 +74,17 @@ reset
 alter vin acmag=0
 alter itester acmag=1
 op
-if (abs(v(vmid) - v(avdd)/2) > 0.3) | (abs(v(xdut.vrf) - v(vmid)) > 0.3) | (abs(v(test) - v(vmid)) > 0.3) | (abs(v(out) - v(vmid)) > 0.3) | (-i(vavdd) < 5u) | (-i(vavdd) > 60u)
+if (abs(v(vmid) - v(avdd)/2) > 0.3) | (abs(v(xdut.vrf) - v(vmid)) > 0.3) | (abs(v(test) - v(vmid)) > 0.3) | (abs(v(out) - v(vmid)) > 0.8) | (-i(vavdd) < 5u) | (-i(vavdd) > 60u)
   option gminsteps=0
   op
 end
-if (abs(v(vmid) - v(avdd)/2) > 0.3) | (abs(v(xdut.vrf) - v(vmid)) > 0.3) | (abs(v(test) - v(vmid)) > 0.3) | (abs(v(out) - v(vmid)) > 0.3) | (-i(vavdd) < 5u) | (-i(vavdd) > 60u)
+if (abs(v(vmid) - v(avdd)/2) > 0.3) | (abs(v(xdut.vrf) - v(vmid)) > 0.3) | (abs(v(test) - v(vmid)) > 0.3) | (abs(v(out) - v(vmid)) > 0.8) | (-i(vavdd) < 5u) | (-i(vavdd) > 60u)
+  echo note: operating point with gmin at 1e-11
+  option gminsteps=10
+  option gmin=1e-11
+  op
+end
+if (abs(v(vmid) - v(avdd)/2) > 0.3) | (abs(v(xdut.vrf) - v(vmid)) > 0.3) | (abs(v(test) - v(vmid)) > 0.3) | (abs(v(out) - v(vmid)) > 0.8) | (-i(vavdd) < 5u) | (-i(vavdd) > 60u)
   echo error: the operating point with d4 on the test pin is off mid-supply or draws outside 5 to 60 ua
   quit 1
 end
@@ -76,11 +96,17 @@ reset
 alter vin acmag=0
 alter itester acmag=1
 op
-if (abs(v(vmid) - v(avdd)/2) > 0.3) | (abs(v(xdut.vrf) - v(vmid)) > 0.3) | (abs(v(test) - v(vmid)) > 0.3) | (abs(v(out) - v(vmid)) > 0.3) | (-i(vavdd) < 5u) | (-i(vavdd) > 60u)
+if (abs(v(vmid) - v(avdd)/2) > 0.3) | (abs(v(xdut.vrf) - v(vmid)) > 0.3) | (abs(v(test) - v(vmid)) > 0.3) | (abs(v(out) - v(vmid)) > 0.8) | (-i(vavdd) < 5u) | (-i(vavdd) > 60u)
   option gminsteps=0
   op
 end
-if (abs(v(vmid) - v(avdd)/2) > 0.3) | (abs(v(xdut.vrf) - v(vmid)) > 0.3) | (abs(v(test) - v(vmid)) > 0.3) | (abs(v(out) - v(vmid)) > 0.3) | (-i(vavdd) < 5u) | (-i(vavdd) > 60u)
+if (abs(v(vmid) - v(avdd)/2) > 0.3) | (abs(v(xdut.vrf) - v(vmid)) > 0.3) | (abs(v(test) - v(vmid)) > 0.3) | (abs(v(out) - v(vmid)) > 0.8) | (-i(vavdd) < 5u) | (-i(vavdd) > 60u)
+  echo note: operating point with gmin at 1e-11
+  option gminsteps=10
+  option gmin=1e-11
+  op
+end
+if (abs(v(vmid) - v(avdd)/2) > 0.3) | (abs(v(xdut.vrf) - v(vmid)) > 0.3) | (abs(v(test) - v(vmid)) > 0.3) | (abs(v(out) - v(vmid)) > 0.8) | (-i(vavdd) < 5u) | (-i(vavdd) > 60u)
   echo error: the operating point with d6 on the test pin is off mid-supply or draws outside 5 to 60 ua
   quit 1
 end
@@ -92,11 +118,17 @@ reset
 alter vin acmag=0
 alter itester acmag=1
 op
-if (abs(v(vmid) - v(avdd)/2) > 0.3) | (abs(v(xdut.vrf) - v(vmid)) > 0.3) | (abs(v(test) - v(vmid)) > 0.3) | (abs(v(out) - v(vmid)) > 0.3) | (-i(vavdd) < 5u) | (-i(vavdd) > 60u)
+if (abs(v(vmid) - v(avdd)/2) > 0.3) | (abs(v(xdut.vrf) - v(vmid)) > 0.3) | (abs(v(test) - v(vmid)) > 0.3) | (abs(v(out) - v(vmid)) > 0.8) | (-i(vavdd) < 5u) | (-i(vavdd) > 60u)
   option gminsteps=0
   op
 end
-if (abs(v(vmid) - v(avdd)/2) > 0.3) | (abs(v(xdut.vrf) - v(vmid)) > 0.3) | (abs(v(test) - v(vmid)) > 0.3) | (abs(v(out) - v(vmid)) > 0.3) | (-i(vavdd) < 5u) | (-i(vavdd) > 60u)
+if (abs(v(vmid) - v(avdd)/2) > 0.3) | (abs(v(xdut.vrf) - v(vmid)) > 0.3) | (abs(v(test) - v(vmid)) > 0.3) | (abs(v(out) - v(vmid)) > 0.8) | (-i(vavdd) < 5u) | (-i(vavdd) > 60u)
+  echo note: operating point with gmin at 1e-11
+  option gminsteps=10
+  option gmin=1e-11
+  op
+end
+if (abs(v(vmid) - v(avdd)/2) > 0.3) | (abs(v(xdut.vrf) - v(vmid)) > 0.3) | (abs(v(test) - v(vmid)) > 0.3) | (abs(v(out) - v(vmid)) > 0.8) | (-i(vavdd) < 5u) | (-i(vavdd) > 60u)
   echo error: the operating point with d8 on the test pin is off mid-supply or draws outside 5 to 60 ua
   quit 1
 end
@@ -116,11 +148,17 @@ reset
 alter itester acmag=0
 alter vin acmag=1
 op
-if (abs(v(vmid) - v(avdd)/2) > 0.3) | (abs(v(xdut.vrf) - v(vmid)) > 0.3) | (abs(v(test) - v(vmid)) > 0.3) | (abs(v(out) - v(vmid)) > 0.3) | (-i(vavdd) < 5u) | (-i(vavdd) > 60u)
+if (abs(v(vmid) - v(avdd)/2) > 0.3) | (abs(v(xdut.vrf) - v(vmid)) > 0.3) | (abs(v(test) - v(vmid)) > 0.3) | (abs(v(out) - v(vmid)) > 0.8) | (-i(vavdd) < 5u) | (-i(vavdd) > 60u)
   option gminsteps=0
   op
 end
-if (abs(v(vmid) - v(avdd)/2) > 0.3) | (abs(v(xdut.vrf) - v(vmid)) > 0.3) | (abs(v(test) - v(vmid)) > 0.3) | (abs(v(out) - v(vmid)) > 0.3) | (-i(vavdd) < 5u) | (-i(vavdd) > 60u)
+if (abs(v(vmid) - v(avdd)/2) > 0.3) | (abs(v(xdut.vrf) - v(vmid)) > 0.3) | (abs(v(test) - v(vmid)) > 0.3) | (abs(v(out) - v(vmid)) > 0.8) | (-i(vavdd) < 5u) | (-i(vavdd) > 60u)
+  echo note: operating point with gmin at 1e-11
+  option gminsteps=10
+  option gmin=1e-11
+  op
+end
+if (abs(v(vmid) - v(avdd)/2) > 0.3) | (abs(v(xdut.vrf) - v(vmid)) > 0.3) | (abs(v(test) - v(vmid)) > 0.3) | (abs(v(out) - v(vmid)) > 0.8) | (-i(vavdd) < 5u) | (-i(vavdd) > 60u)
   echo error: the operating point at the trim code is off mid-supply or draws outside 5 to 60 ua
   quit 1
 end

@@ -191,11 +191,13 @@ set tester "rtester test 0 1g\nctester test 0 10p"
 
 # operating point: filter current within a factor of 2 of its 19.8 uA, vmid at mid-supply,
 # every FDNR node and vd within 300 mV of vmid. Where gmin stepping lands outside the first
-# two, the point is solved once more by source stepping (until the next reset), because the
-# kit resistor's voltage coefficient has spurious solutions that either one can reach.
+# two, the point is solved once more by source stepping, and then by gmin stepping down to
+# 1e-11 S only (each until the next reset), because the kit resistor's voltage coefficient has
+# spurious solutions that any one of them can reach.
 proc op_checks {prefix} {
     set off "(-i(vavdd) < 9.9u) | (-i(vavdd) > 39.6u) | (abs(v(vmid) - v(avdd)/2) > 0.05)"
     set text "op\nif $off\n  option gminsteps=0\n  op\nend\n"
+    append text "if $off\n  echo note: operating point with gmin at 1e-11\n  option gminsteps=10\n  option gmin=1e-11\n  op\nend\n"
     append text "let idd_ua = -i(vavdd)*1e6\nlet vmid_err_mv = (v(vmid) - v(avdd)/2)*1e3\nprint idd_ua vmid_err_mv\n"
     append text "if (idd_ua < 9.9) | (idd_ua > 39.6)\n  echo error: the filter draws \$&idd_ua uA\n  quit 1\nend\n"
     append text "if abs(vmid_err_mv) > 50\n  echo error: vmid sits \$&vmid_err_mv mV from mid-supply\n  quit 1\nend\n"

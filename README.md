@@ -13,16 +13,17 @@ tester finds its series null.
 Every analog block is a transistor netlist on the kit, and FDNR D2 is drawn in Magic from the kit's
 device generators (doc/fdnr2_layout.png): the ladder simulates its extracted netlist, and the
 other three FDNRs from the schematic. Each FDNR's loop closes through the ladder, so it carries a
-lead-lag at TAA2's input and a node capacitor behind 40 kohm, sized for 45 degrees of loop margin.
-That margin costs passband: the ripple and gain rows are not met yet (see Results and
-doc/failures.md).
+lead-lag at TAA2's input and a node capacitor behind 40 kohm, sized for about 45 degrees of loop
+margin. The node capacitors are a flat loss in the transformed ladder, which unequal terminations
+and a matched RB win back, but the FDNRs' loss at the band edge still leaves the ripple row unmet
+(see Results and doc/failures.md).
 
 ## Block diagram
 
 ```
               RA                                                          RB
  in ──┬──────/\/\──────┬─ RL1 ─┬─ RL3 ─┬─ RL5 ─┬─ RL7 ─┬────────/\/\────── vmid
-      └────── C0 ──────┘       │       │       │       ├──────── C0 ────── vmid
+      └──── 1.5 C0 ────┘       │       │       │       ├────── 0.75 C0 ─── vmid
                               RL2     RL4     RL6      │
                              [sw2]   [sw4]   [sw6]   [sw8]──► opamp ──► out (5 pF)
                               D2      D4      D6      D8

@@ -19,7 +19,7 @@ a sequencer steps through the four FDNRs in 82 ms.
 ```
               RA                                                          RB
  in ──┬──────/\/\──────┬─ RL1 ─┬─ RL3 ─┬─ RL5 ─┬─ RL7 ─┬────────/\/\────── vmid
-      └────── C0 ──────┘       │       │       │       ├──────── C0 ────── vmid
+      └──── 1.5 C0 ────┘       │       │       │       ├────── 0.75 C0 ─── vmid
                               RL2     RL4     RL6      │
                              [sw2]   [sw4]   [sw6]   [sw8]──► buffer ──► out (5 pF)
                               D2      D4      D6      D8
@@ -32,7 +32,7 @@ a sequencer steps through the four FDNRs in 82 ms.
 
 | Block | Function |
 |---|---|
-| ladder | RL1 to RL7, RA, RB and the two 36 pF C0, each resistor trimmed by ftrim |
+| ladder | RL1 to RL7, RA, RB and the terminating capacitors (54 pF at the input, 27 pF at the output), each resistor trimmed by ftrim |
 | FDNR D2 to D8 | TAA1 into RF, a lead-lag (2 Mohm, 20 pF, 8 Mohm) into TAA2, TAA2 back to the node, and a 4.0 to 6.1 pF node capacitor behind 40 kohm for loop margin. Each TAA draws 2.1 uA at tt. |
 | bias | self-biased beta multiplier (K = 8) in weak inversion with start-up, eleven cascoded 100 nA sinks |
 | buffer | two-stage Miller amplifier in unity gain |
@@ -119,7 +119,7 @@ Rows marked "not met" are open and are listed under Open items.
 
 Marginal figures: the D2 and D6 loop margins in both connections, the vmid signal at fast and the
 TAA's saturation margin at slow. The D8 loop in the ladder has no margin figure because its loop
-gain peaks near 12 dB where D8 sits on the 36 pF output node, so the gain never reaches the 20 dB
+gain peaks near 12 dB where D8 sits on the output node's termination, so the gain never reaches the 20 dB
 that the margin measurement requires at its lowest frequency. Its ring is in the FDNR ring row.
 
 The sequencer's own figures come from its RTL and the stock OpenROAD flow on sky130hd: the
@@ -134,12 +134,13 @@ block has 0 violations, a worst setup slack of 77.2 ns and a worst hold slack of
 ![Passband in detail](passband.png)
 
 The curves come from `make ac-plot` (the ac bench at tt, slow and fast with no mismatch, S+E) on
-the circuit of this revision. The dashed curve is the same ladder with ideal elements, driven from
-the same 1 kohm source. The transistor filter falls about 3 dB between 20 Hz and 1 kHz and then
-stays within 0.3 dB up to its corner. That droop is the FDNRs' loss, most of it from the node
-capacitors that hold each FDNR loop stable, and it is the whole of the missed ripple and gain
-rows. Above 50 kHz the response rises again to about -80 dB against the -9 dB passband, and the
-stopband row holds with 71.3 dB or more at every corner.
+the circuit of this revision. The dashed curve is the ladder with ideal elements and equal
+terminations, driven from the same 1 kohm source. The FDNRs' node capacitors, which hold each
+FDNR loop stable, act as a flat loss of about 3 dB in the transformed ladder. The terminations
+(54 pF at the input, 27 pF at the output) win it back, and RB sets the DC gain to the same level,
+so the response stays within about 0.4 dB of -6.3 dB up to 2 kHz. The ripple that remains is the
+FDNRs' loss at the band edge, between 2 kHz and 0.9 f-3dB. Above 50 kHz the response rises again
+to about -85 dB.
 
 ## Noise and distortion
 

@@ -351,3 +351,10 @@ lower-impedance side, are the next layout step.
   reads 1.52, 1.48 and 1.75 dB at tt, slow and fast, and the 1 kHz gain -6.5 dB at slow (thd
   bench). What is left is the FDNR loss at the band edge, from 2 kHz to 0.9 f-3dB, which none of
   the ladder's own elements moved.
+- A second tt mismatch sample, after the terminations changed, reached the same spurious state
+  of the extracted rf serpentine at code 1 with no FDNR selected, in spite of the nodesets, and
+  source stepping failed on it. Gmin stepping that stops at 1e-11 S reaches the normal point
+  (out 1.739 V against 1.730 V at 1e-10 S). The ac and loop benches now take that as a third
+  try, and say so in their logs. That sample's figures carry gmin at 1e-11 S. The ac bench also
+  allowed out only 0.3 V from vmid, which a real output offset under mismatch can exceed, so it
+  now allows 0.8 V.

@@ -146,7 +146,9 @@ which clears the first. Nodesets on the Miller nodes did not clear the second, a
 stepping does, while source stepping fails on the first. The ac and loop benches therefore check
 the operating point of every state (after each reset) and, where gmin stepping landed off
 mid-supply or outside the supply current's range, solve it once more by source stepping before
-the check that stops the run.
+the check that stops the run. A later tt sample reached the first state again with the nodesets
+in place, and source stepping failed on it; a third try, gmin stepping that stops at 1e-11 S
+instead of 1e-12 S, reaches its normal point, and that sample's figures carry the larger gmin.
 
 ## Records of the filter of model TAAs
 
