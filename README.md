@@ -64,7 +64,7 @@ and a matched RB win back, but the FDNRs' loss at the band edge still leaves the
 
 ![AC response at tt, slow and fast beside the ideal ladder](doc/ac_corners.png)
 
-The figures come from the CI run of commit 4e45b2a (`signoff run signoff/ladder.toml` in .ci/run
+The figures come from the CI run of commit 01e1be3 (`signoff run signoff/ladder.toml` in .ci/run
 on a clean clone, SIGNOFF OPEN with every failure on the pending list). They are transistor
 figures from the schematic. Benches of the whole filter (S+E) simulate FDNR D2 from its extracted
 layout, and block benches (S) run their block alone. tt is 3.3 V and 27 C, slow is ss, 3.15 V,
@@ -74,40 +74,42 @@ figures and the remaining rows.
 
 | Row | Limit | tt | slow | fast | Source | Bench |
 |---|---|---|---|---|---|---|
-| Passband ripple, 20 Hz to 0.9 f-3dB | at most 1.0 dB | 4.22, not met | 4.12, not met | 4.42, not met | S+E | ac |
-| f-3dB | 2.3 to 3.9 kHz | 2785 Hz | 2410 Hz | 3033 Hz | S+E | ac |
-| Stopband, 1.8 f-3dB to 1 MHz | at least 70 dB | 72.5 dB | 71.3 dB | 71.9 dB | S+E | ac |
-| Deviation from the ideal ladder | at most 0.5 dB | 5.61 dB, out of reach | | | S+E | ac |
-| THD, 1 kHz, 400 mVpp | at most 1 % | 0.030 % | 0.042 % | 0.017 % | S+E | thd |
-| Gain at 1 kHz | -7.0 to -5.0 dB | -8.97, not met | -9.00, not met | -8.92, not met | S+E | thd |
-| Output offset, untrimmed | reported | -0.05 mV | -0.21 mV | 1.70 mV | S+E | thd |
-| Output noise, 20 Hz to 3 kHz | at most 400 uVrms | 288 | 243 | 325 | S+E | noise |
+| Passband ripple, 20 Hz to 0.9 f-3dB | at most 1.0 dB | 1.52, not met | 1.48, not met | 1.75, not met | S+E | ac |
+| f-3dB | 2.3 to 3.9 kHz | 2832 Hz | 2459 Hz | 3082 Hz | S+E | ac |
+| Stopband, 1.8 f-3dB to 1 MHz | at least 70 dB | 77.9 dB | 76.5 dB | 79.2 dB | S+E | ac |
+| Deviation from the ideal ladder | at most 0.5 dB | 2.45 dB, out of reach | | | S+E | ac |
+| THD, 1 kHz, 400 mVpp | at most 1 % | 0.036 % | 0.055 % | 0.021 % | S+E | thd |
+| Gain at 1 kHz | -7.0 to -5.0 dB | -6.27 dB | -6.52 dB | -6.09 dB | S+E | thd |
+| Output offset, untrimmed | reported | -0.06 mV | -0.23 mV | 1.62 mV | S+E | thd |
+| Output noise, 20 Hz to 3 kHz | at most 400 uVrms | 280 | 237 | 316 | S+E | noise |
 | Supply power, test mode off | at most 80 uW | 70.6 uW | | | S+E | power |
 | D2 to D8 from the test-mode null | within 10 % | -3.4 to 0.4 % | -3.0 to 1.7 % | -4.7 to -1.6 % | S+E | testmode |
 | Output buffer phase margin | at least 50 deg | 71.7 | 79.9 | 64.6 | S | buffer |
 | vmid follower phase margin | at least 50 deg | 65.5 | 66.0 | 65.2 | S | vmid |
-| Signal on vmid, 5 kHz to 1 MHz (own row) | at most -80 dB | -81.0 | -82.8 | -78.4, not met | S+E | vmid_signal |
-| Output movement 20 to 25 ms after a step | at most 1 mVpp | 0.000 | 0.001 | 0.000 | S+E | step |
-| Reference start-up, 1 us and 1 ms ramps | at most 1500 us | 0.89, 551 us | 0.88, 663 us | 0.82, 426 us | S+E | startup |
+| Signal on vmid, 5 kHz to 1 MHz (own row) | at most -80 dB | -86.5 | -87.6 | -84.0 | S+E | vmid_signal |
+| Output movement 20 to 25 ms after a step | at most 1 mVpp | 0.000 | 0.000 | 0.000 | S+E | step |
+| Reference start-up, 1 us and 1 ms ramps | at most 1500 us | 0.89, 551 us | 0.88, 651 us | 0.82, 428 us | S+E | startup |
 | Reference current | at least 10 nA | 95.6 nA | 65.0 nA | 133 nA | S+E | startup |
-| FDNR loop margins in the ladder, D2 to D6 (own rows) | at least 45 deg | 40.1 to 46.7, not met | 43.5 to 52.4, not met | 36.4 to 46.3, not met | S+E | loop |
-| FDNR loop margins in the test connection (own rows) | at least 45 deg | 36.1 to 57.9, not met | 40.7 to 63.1, not met | 33.0 to 57.5, not met | S+E | loop |
-| FDNR ring after a ladder step (own row) | at most 1 mVpp | 0.48 | 0.38 | 0.54 | S+E | loop |
+| FDNR loop margins in the ladder, D2 to D6 (own rows) | at least 45 deg | 40.0 to 46.7, not met | 43.4 to 52.4, not met | 36.4 to 46.3, not met | S+E | loop |
+| FDNR loop margins in the test connection (own rows) | at least 45 deg | 36.1 to 57.9, not met | 40.6 to 63.1, not met | 33.0 to 57.5, not met | S+E | loop |
+| FDNR ring after a ladder step (own row) | at most 1 mVpp | 0.57 | 0.43 | 0.67 | S+E | loop |
 | TAA saturation margin (own row) | at least 50 mV | 214 mV | 62.5 mV | 70.3 mV | S | taa |
 | FDNRs visited in test mode, sequencer in d_cosim | 4 | 4 | 4 | 4 | S+E, RTL | sequence |
 | Test time | at most 100 ms | 82.6 ms | 82.6 ms | 82.6 ms | S+E, RTL | sequence |
-| Model f-3dB against transistors | within 3 % | +1.68 % | +1.46 % | +1.67 % | model, S+E | model |
+| Model f-3dB against transistors | within 3 % | +1.59 % | +1.40 % | +1.52 % | model, S+E | model |
 
-Under mismatch at tt (ten samples, eight for THD) the f-3dB (2777 to 2797 Hz), stopband (71.5 to
-72.7 dB), THD (0.024 to 0.045 %) and D (worst 2.2 to 4.7 %) rows are met, the ripple reads 4.19
-to 4.24 dB, and the output offset spans -233 to +262 mV (mean and 3 sigma). The sequencer's
-bench has 0 failures and its reset test 0 unknown outputs, and the stock OpenROAD flow routes it
-with 0 violations, 77.2 ns of setup slack and 0.10 ns of hold slack at a 100 ns clock. The drawn
-D2 alone (signoff/fdnr.toml, SIGNOFF PASS) is DRC and LVS clean, 217,800 um2.
+Under mismatch at tt (ten samples, eight for THD) the f-3dB (2814 to 2839 Hz), stopband (77.2 to
+78.9 dB), THD (0.011 to 0.063 %) and D (worst 1.9 to 4.5 %) rows are met, the ripple reads 1.48
+to 1.61 dB, and the output offset spans -357 to +354 mV (mean and 3 sigma). The sequencer's bench
+has 0 failures and its reset test 0 unknown outputs, and the stock OpenROAD flow routes it with 0
+violations, 77.2 ns of setup slack and 0.10 ns of hold slack at a 100 ns clock. The drawn D2
+alone (signoff/fdnr.toml, SIGNOFF PASS) is DRC and LVS clean, 217,800 um2.
 
-The passband rows are missed because each FDNR carries a node capacitor for loop margin, and that
-capacitor is FDNR loss. With the schematic D2 (2.9 pF) the ripple was 1.94 dB at tt; the drawn D2
-needs 6 pF because its extracted capacitance cost 30 degrees of margin (doc/failures.md).
+The ripple row is missed at the band edge. The node capacitors that hold each FDNR loop near 45
+degrees are a flat loss of about 3 dB in the transformed ladder. Terminations of 54 and 27 pF
+and an RB that sets the DC gain to the same level win that loss back, which took the ripple from
+4.2 to about 1.5 dB and the gain inside its row. What remains is the FDNRs' loss between 2 kHz
+and 0.9 f-3dB (doc/failures.md).
 
 ## Sign-off and commands
 

@@ -74,53 +74,55 @@ vmid and whose signal current returns to avss.
 
 ## Characteristics
 
-The figures below come from the CI run of commit 4e45b2a (`signoff run signoff/ladder.toml` in
+The figures below come from the CI run of commit 01e1be3 (`signoff run signoff/ladder.toml` in
 .ci/run on a clean clone). Transistor figures are from the schematic. Runs of the whole filter
 simulate FDNR D2 from its extracted layout (marked S+E), and block benches run their block alone
 (marked S). Schematics carry estimated wire loads. tt is 3.3 V and
 27 C. slow is ss, 3.15 V, -40 C with high passives, and fast is ff, 3.6 V, 85 C with low passives.
 Each run picks its trim code from its own test-mode nulls (code 1 at tt, 0 at slow, 3 at fast).
 The mismatch column gives the range over the fixed-seed samples at tt (ten, or eight for THD).
+One of the ten ac samples reached its operating point only with gmin at 1e-11 S
+(doc/verification.md), so its figures carry that gmin.
 Rows marked "not met" are open and are listed under Open items.
 
 | Parameter | Condition | Limit | tt | slow | fast | Mismatch | Source | Bench |
 |---|---|---|---|---|---|---|---|---|
-| Passband ripple | 20 Hz to 0.9 f-3dB, peak to valley | at most 1.0 dB | 4.22, not met | 4.12, not met | 4.42, not met | 4.19 to 4.24, not met | S+E | ac |
-| f-3dB | at the trim code | 2.3 to 3.9 kHz | 2785 Hz | 2410 Hz | 3033 Hz | 2777 to 2797 Hz | S+E | ac |
-| Stopband attenuation | 1.8 f-3dB to 1 MHz, below the passband gain | at least 70 dB | 72.5 dB | 71.3 dB | 71.9 dB | 71.5 to 72.7 dB | S+E | ac |
-| Stopband attenuation, stretch | | at least 90 dB | 72.5 dB, not met | | | | S+E | ac |
-| Deviation from the ideal ladder | passband, largest | at most 0.5 dB | 5.61 dB, out of reach | | | | S+E | ac |
-| Gain | 1 kHz | -7.0 to -5.0 dB | -8.97, not met | -9.00, not met | -8.92, not met | | S+E | thd |
-| THD | 1 kHz, 400 mVpp about mid-supply | at most 1 % | 0.030 % | 0.042 % | 0.017 % | 0.024 to 0.045 % | S+E | thd |
-| THD, stretch | as above | at most 0.2 % | 0.030 % | | | | S+E | thd |
-| Output offset, untrimmed | | reported | -0.05 mV | -0.21 mV | 1.70 mV | -233 to +262 mV (mean and 3 sigma) | S+E | thd |
-| Output noise | 20 Hz to 3 kHz, .noise | at most 400 uVrms | 288 uVrms | 243 uVrms | 325 uVrms | | S+E | noise |
+| Passband ripple | 20 Hz to 0.9 f-3dB, peak to valley | at most 1.0 dB | 1.52, not met | 1.48, not met | 1.75, not met | 1.48 to 1.61, not met | S+E | ac |
+| f-3dB | at the trim code | 2.3 to 3.9 kHz | 2832 Hz | 2459 Hz | 3082 Hz | 2814 to 2839 Hz | S+E | ac |
+| Stopband attenuation | 1.8 f-3dB to 1 MHz, below the passband gain | at least 70 dB | 77.9 dB | 76.5 dB | 79.2 dB | 77.2 to 78.9 dB | S+E | ac |
+| Stopband attenuation, stretch | | at least 90 dB | 77.9 dB, not met | | | | S+E | ac |
+| Deviation from the ideal ladder | passband, largest | at most 0.5 dB | 2.45 dB, out of reach | | | | S+E | ac |
+| Gain | 1 kHz | -7.0 to -5.0 dB | -6.27 dB | -6.52 dB | -6.09 dB | | S+E | thd |
+| THD | 1 kHz, 400 mVpp about mid-supply | at most 1 % | 0.036 % | 0.055 % | 0.021 % | 0.011 to 0.063 % | S+E | thd |
+| THD, stretch | as above | at most 0.2 % | 0.036 % | | | | S+E | thd |
+| Output offset, untrimmed | | reported | -0.06 mV | -0.23 mV | 1.62 mV | -357 to +354 mV (mean and 3 sigma) | S+E | thd |
+| Output noise | 20 Hz to 3 kHz, .noise | at most 400 uVrms | 280 uVrms | 237 uVrms | 316 uVrms | | S+E | noise |
 | Supply power | test mode off | at most 80 uW | 70.6 uW | | | | S+E | power |
 | Supply current | | | 21.4 uA | 14.3 uA | 30.4 uA | | S+E | ac |
 | D2 from its null | against 4 Cs^2 RF | within 10 % | +0.4 % | +1.7 % | -1.6 % | | S+E | testmode |
 | D4 from its null | | within 10 % | -2.3 % | -1.9 % | -3.6 % | | S+E | testmode |
 | D6 from its null | | within 10 % | -3.4 % | -3.0 % | -4.7 % | | S+E | testmode |
 | D8 from its null | | within 10 % | -1.2 % | -0.7 % | -2.5 % | | S+E | testmode |
-| Largest D error | four FDNRs | within 10 % | | | | 2.2 to 4.7 % | S+E | testmode |
+| Largest D error | four FDNRs | within 10 % | | | | 1.9 to 4.5 % | S+E | testmode |
 | Output buffer phase margin | 5 pF load | at least 50 deg | 71.7 | 79.9 | 64.6 | | S | buffer |
 | vmid follower phase margin | ladder load | at least 50 deg | 65.5 | 66.0 | 65.2 | | S | vmid |
-| Signal on vmid | 5 kHz to 1 MHz, relative to the input | at most -80 dB | -81.0 dB | -82.8 dB | -78.4 dB, not met | | S+E | vmid_signal |
-| Output movement after a step | 20 to 25 ms | at most 1 mVpp | 0.000 | 0.001 | 0.000 | | S+E | step |
-| Reference start-up | 1 us and 1 ms supply ramps | at most 1500 us | 0.89, 551 us | 0.88, 663 us | 0.82, 426 us | | S+E | startup |
+| Signal on vmid | 5 kHz to 1 MHz, relative to the input | at most -80 dB | -86.5 dB | -87.6 dB | -84.0 dB | | S+E | vmid_signal |
+| Output movement after a step | 20 to 25 ms | at most 1 mVpp | 0.000 | 0.000 | 0.000 | | S+E | step |
+| Reference start-up | 1 us and 1 ms supply ramps | at most 1500 us | 0.89, 551 us | 0.88, 651 us | 0.82, 428 us | | S+E | startup |
 | Reference current | after start-up | at least 10 nA | 95.6 nA | 65.0 nA | 133 nA | | S+E | startup |
-| FDNR loop margin in the ladder | D2, D4, D6 | at least 45 deg | 40.1, 46.7, 40.9 | 43.5, 52.4, 47.1 | 36.4, 46.3, 40.1 | | S+E | loop |
-| FDNR loop margin in the test connection | D2, D4, D6, D8 | at least 45 deg | 37.1, 41.5, 36.1, 57.9 | 40.7, 47.8, 42.8, 63.1 | 33.0, 40.9, 34.6, 57.5 | | S+E | loop |
-| FDNR ring after a ladder step | 50 to 100 us later | at most 1 mVpp | 0.48 | 0.38 | 0.54 | | S+E | loop |
+| FDNR loop margin in the ladder | D2, D4, D6 | at least 45 deg | 40.0, 46.7, 40.9 | 43.4, 52.4, 47.1 | 36.4, 46.3, 40.0 | | S+E | loop |
+| FDNR loop margin in the test connection | D2, D4, D6, D8 | at least 45 deg | 37.1, 41.5, 36.1, 57.9 | 40.6, 47.8, 42.8, 63.1 | 33.0, 40.9, 34.6, 57.5 | | S+E | loop |
+| FDNR ring after a ladder step | 50 to 100 us later | at most 1 mVpp | 0.57 | 0.43 | 0.67 | | S+E | loop |
 | TAA saturation margin | over the input range | at least 50 mV | 214 mV | 62.5 mV | 70.3 mV | | S | taa |
 | Follower gm Rb | NMOS, PMOS | 6.72 to 7.0, 6.62 to 6.89 | 6.85, 6.75 | 6.80, 6.67 | 6.90, 6.69 | | S | bias |
 | FDNRs visited in test mode | sequencer in the run | 4 | 4 | 4 | 4 | | S+E, RTL | sequence |
 | Test time | start to normal operation | at most 100 ms | 82.6 ms | 82.6 ms | 82.6 ms | | S+E, RTL | sequence |
-| Model f-3dB against transistors | filter of Verilog-A TAAs | within 3 % | +1.68 % | +1.46 % | +1.67 % | | model, S+E | model |
+| Model f-3dB against transistors | filter of Verilog-A TAAs | within 3 % | +1.59 % | +1.40 % | +1.52 % | | model, S+E | model |
 
-Marginal figures: the D2 and D6 loop margins in both connections, the vmid signal at fast and the
-TAA's saturation margin at slow. The D8 loop in the ladder has no margin figure because its loop
-gain peaks near 12 dB where D8 sits on the output node's termination, so the gain never reaches the 20 dB
-that the margin measurement requires at its lowest frequency. Its ring is in the FDNR ring row.
+Marginal figures: the D2 and D6 loop margins in both connections and the TAA's saturation margin
+at slow. The D8 loop in the ladder has no margin figure because its loop
+gain, where D8 sits on the output node's termination, reaches 16 dB at most, below the 20 dB that
+the margin measurement requires at its lowest frequency. Its ring is in the FDNR ring row.
 
 The sequencer's own figures come from its RTL and the stock OpenROAD flow on sky130hd: the
 self-checking testbench reports 0 failures, the reset test 0 unknown outputs, and the routed
@@ -151,7 +153,7 @@ to about -85 dB.
 The noise density is the noise bench's .noise run at tt (S+E). The THD curve is from the filter of
 Verilog-A TAAs at tt, code 1 (`make model-records`): the model TAA is linear, so it shows only the
 distortion of the kit's passives, the switches and the transistor buffer and vmid follower, below
-0.006 % at full scale. The transistor filter reads 0.030 % at tt at full scale (thd bench).
+0.008 % at full scale. The transistor filter reads 0.036 % at tt at full scale (thd bench).
 
 ## Frequency trim
 
@@ -233,18 +235,17 @@ printed on every CI run.
 
 | Row | Limit | Best figure | Cause |
 |---|---|---|---|
-| Passband ripple, every corner and sample | at most 1.0 dB | 4.12 dB at slow, 4.42 dB at fast | FDNR loss from the node capacitors that hold each loop near 40 to 45 degrees. Three recorded attempts at the FDNR passband are in doc/failures.md. |
-| Gain at 1 kHz | -7.0 to -5.0 dB | -8.92 dB at fast | the same FDNR loss |
-| Deviation from the ideal ladder | at most 0.5 dB | 5.61 dB at tt | out of reach after three recorded attempts (doc/attempts/ideal_match-1.md to -3.md) |
-| FDNR D2 loop margin in the ladder | at least 45 deg | 36.4 to 43.5 deg | the drawn D2's extracted capacitance. Its extraction has no well junction, so silicon is expected lower. |
-| FDNR D6 loop margin in the ladder | at least 45 deg | 40.9 at tt, 40.1 at fast (47.1 at slow) | the trade of node capacitance against passband loss (doc/failures.md) |
-| FDNR D8 loop margin in the ladder | at least 45 deg | no figure | its loop gain peaks near 12 dB, below the 20 dB that the margin measurement requires. Its ring after a step is 0.54 mVpp or less. |
-| FDNR loop margins in the test connection, D2, D4, D6 | at least 45 deg | D2 33.0 to 40.7, D4 40.9 to 47.8, D6 34.6 to 42.8 deg | the same trade. These loops are closed only while a part is under test. |
-| Stopband, stretch | at least 90 dB | 72.5 dB at tt | the response's rise to about -80 dB above 50 kHz |
+| Passband ripple, every corner and sample | at most 1.0 dB | 1.48 dB at slow, 1.75 dB at fast, 1.48 to 1.61 dB under mismatch | the FDNRs' loss at the band edge, from 2 kHz to 0.9 f-3dB. The flat loss of the node capacitors is won back by the terminations and RB; the ladder's own elements did not move the edge (doc/failures.md). |
+| Deviation from the ideal ladder | at most 0.5 dB | 2.45 dB at tt | out of reach after three recorded attempts (doc/attempts/ideal_match-1.md to -3.md). The ideal ladder has equal terminations, so the unequal ones add to the figure. |
+| FDNR D2 loop margin in the ladder | at least 45 deg | 36.4 to 43.4 deg | the drawn D2's extracted capacitance. Its extraction has no well junction, so silicon is expected lower. |
+| FDNR D6 loop margin in the ladder | at least 45 deg | 40.9 at tt, 40.0 at fast (47.1 at slow) | the trade of node capacitance against passband loss (doc/failures.md) |
+| FDNR D8 loop margin in the ladder | at least 45 deg | no figure | its loop gain reaches 16 dB at most (near 30 kHz), below the 20 dB that the margin measurement requires at its lowest frequency. Every FDNR's ring after a step is 0.67 mVpp or less. |
+| FDNR loop margins in the test connection, D2, D4, D6 | at least 45 deg | D2 33.0 to 40.6, D4 40.9 to 47.8, D6 34.6 to 42.8 deg | the same trade. These loops are closed only while a part is under test. |
+| Stopband, stretch | at least 90 dB | 77.9 dB at tt | the response's rise to about -85 dB above 50 kHz |
 | TAA saturation margin at two crossings | at least 50 mV (own row) | 39 mV at ss, -40 C, low passives; 48 mV at ff, 85 C, high passives | met at the locked corners (62.5 mV at slow); the crossings are run outside CI (doc/verification.md) |
 
-Every FDNR's ring after a ladder step is below 0.6 mVpp at every corner, and the output settles to within 0.001 mVpp after
-an input step, so no loop oscillates in the runs made. The margins are still short of the
+Every FDNR's ring after a ladder step is below 0.7 mVpp at every corner, and the output moves by
+less than 0.001 mVpp 20 ms after an input step, so no loop oscillates in the runs made. The margins are still short of the
 45 degrees asked for.
 
 Not covered: the well junctions of the drawn D2 (Magic extracts none), the resistor's temperature

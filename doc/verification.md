@@ -33,11 +33,10 @@ the 8 cores at the time, so they are upper bounds.
 | flow (stock flow on sky130hd, then timing at both corners) | 110 (90 wall, 2 cores) | once |
 
 A whole `signoff run signoff/ladder.toml` in the working tree took 9 min 43 s on 8 cores. The last
-whole CI run (.ci/run on a clean clone of commit 4e45b2a, 8 cores: unit tests, layout, both
-configurations) took 1253 s, with one loop bench of the crossings sharing the cores for its first
-five minutes. It ended SIGNOFF PASS for signoff/fdnr.toml and SIGNOFF OPEN for
-signoff/ladder.toml, with everything that failed on the pending list and the four planted faults
-caught.
+whole CI run (.ci/run on a clean clone of commit 01e1be3, 8 cores, nothing else running: unit
+tests, layout, both configurations) took 1117 s. It ended SIGNOFF PASS for signoff/fdnr.toml and
+SIGNOFF OPEN for signoff/ladder.toml, with everything that failed on the pending list and the
+four planted faults caught.
 
 ## FDNR macromodel study
 
@@ -74,9 +73,10 @@ the final one by the loop bench on the top cell.
 
 analysis/crossings.toml holds the crossings of the specification's ranges as corners, and `make
 crossings` runs each block's shortest bench at each of them on the schematic (fdnr2 included, with
-its 6.0 pF node capacitor). The figures below are from one run of this revision's netlist, with
-120 pF on vmid; the five corners ran side by side, each bench in turn, with the same commands as
-`make crossings`.
+its 6.0 pF node capacitor). The figures below are from runs of this revision's netlist, with
+120 pF on vmid and terminations of 54 and 27 pF; the five corners ran side by side, each bench in
+turn, with the same commands as `make crossings`. The taa, bias, buffer, vmid and lshift rows were
+run before the terminations changed, which none of those benches simulates.
 
 | Bench, figure | slow, -40 C, low passives | fast, 85 C, high passives | fast, 85 C, 3.15 V | sf, tt passives | fs, tt passives |
 |---|---|---|---|---|---|
@@ -89,12 +89,12 @@ its 6.0 pF node capacitor). The figures below are from one run of this revision'
 | vmid and vrf followers, phase margin (deg) | 66.9, 64.0 | 70.3, 66.8 | 69.5, 66.0 | 68.4, 65.4 | 69.3, 65.6 |
 | lshift, rise and fall delay (ns) | 1.71, 4.88 | 0.76, 3.45 | 1.29, 4.45 | 0.88, 4.20 | 1.56, 4.26 |
 | ac, trim code | 3 | 0 | 1 | 1 | 1 |
-| ac, ripple (dB) | 4.29 | 3.69 | 4.00 | 3.97 | 3.98 |
-| ac, f-3dB (Hz) | 3061 | 2508 | 2846 | 2839 | 2844 |
-| ac, stopband (dB) | 79.1 | 79.5 | 79.9 | 78.8 | 79.6 |
+| ac, ripple (dB) | 1.65 | 1.13 | 1.42 | 1.35 | 1.34 |
+| ac, f-3dB (Hz) | 3112 | 2554 | 2894 | 2886 | 2891 |
+| ac, stopband (dB) | 81.2 | 81.4 | 81.9 | 80.8 | 81.6 |
 | loop, FDNR margins in the ladder, D2 to D6 (deg) | 79.1, 53.7, 47.5 | 67.0, 45.8, 40.5 | 72.8, 49.7, 44.0 | 71.4, 48.2, 42.4 | 68.7, 45.6, 39.9 |
-| loop, margins in the test connection, D2 to D8 (deg) | 74.7, 48.5, 42.2, 64.6 | 63.0, 41.0, 36.0, 56.4 | 68.5, 44.7, 39.2, 60.4 | 67.1, 43.0, 37.5, 59.4 | 64.4, 40.5, 35.2, 56.8 |
-| loop, largest FDNR ring after a step (mVpp) | 0.57 | 0.41 | 0.52 | 0.39 | 0.51 |
+| loop, margins in the test connection, D2 to D8 (deg) | 74.7, 48.5, 42.2, 64.6 | 63.0, 41.0, 36.0, 56.4 | 68.5, 44.7, 39.2, 60.4 | 67.1, 43.0, 37.3, 59.4 | 64.4, 40.5, 35.2, 56.8 |
+| loop, largest FDNR ring after a step (mVpp) | 0.70 | 0.47 | 0.61 | 0.49 | 0.61 |
 
 The ac and loop benches at sf used to stop on a false DC operating point (the test pin at 2.5 kV,
 out at avss, -1.1 mA into avdd), from the output buffer's Miller zero resistor. They now solve a
@@ -154,50 +154,66 @@ instead of 1e-12 S, reaches its normal point, and that sample's figures carry th
 
 `make model-records` runs the model bench at tt, slow and fast and then the filter of model TAAs
 at each corner, and writes build/model_records/summary.md. Every figure here comes from the model,
-in one run of analysis/model_records.tcl (16 min 45 s of CPU, over the 15 minutes aimed at). The
-model TAA is linear, so the model filter's distortion comes only from the kit's resistors and
-capacitors, the switches, and the transistor buffer and vmid follower that the model netlist keeps.
+in one run of analysis/model_records.tcl on this revision's netlist (terminations of 54 and
+27 pF), which took about 22 minutes of wall time on one thread while the crossings shared the
+cores; the earlier run on the previous netlist took 16 min 45 s of CPU. Both are over the
+15 minutes aimed at. The model TAA is linear, so the model filter's distortion comes only from
+the kit's resistors and capacitors, the switches, and the transistor buffer and vmid follower that
+the model netlist keeps.
 
-When these records were made, va/taa.va took a negative omega_c as the specification's zero in
-the right half-plane. That zero lets Ym keep rising above 1/tau, and the filter of model TAAs was
-not stable in transient: with no signal at tt, out left vmid by 1.79 V within 5 us. The records'
-transient runs therefore use the card with the zero folded into the pole (tau less 1/omega_c, no
-zero). At tt, code 1, it gives the same f-3dB (2832 Hz) and ripple (4.10 dB) as the zero. A
-second pole at -omega_c in place of the zero was tried in the model bench at tt and oscillated too
-(out 1.47 V from vmid within 100 us of a 10 mV input step). va/taa.va now folds a negative omega_c
-into the lag itself, and the model bench runs that 10 mV step for 30 us on the filter of model
-TAAs and requires out to stay within 50 mV of vmid (`signoff sim signoff/ladder.toml model
---corner tt`: 0.35 mV, f3db_err_pct 1.68; at fast, where omega_c is positive and stays a zero,
-0.76 mV and 1.67).
+va/taa.va once took a negative omega_c as the specification's zero in the right half-plane. That
+zero lets Ym keep rising above 1/tau, and the filter of model TAAs was not stable in transient:
+with no signal at tt, out left vmid by 1.79 V within 5 us. A second pole at -omega_c in place of
+the zero oscillated too (out 1.47 V from vmid within 100 us of a 10 mV input step). va/taa.va now
+folds a negative omega_c into the lag (tau less 1/omega_c, no zero), and the model bench runs a
+10 mV step for 30 us on the filter of model TAAs and requires out to stay within 50 mV of vmid
+(0.35 mV at tt, 0.76 mV at fast in `signoff sim`). In the records run the fitted card moved out
+by 0.35 mV at most within 5 us with no signal. The records still fold the card themselves for
+their transient runs, which gives the same card.
+
+| Corner | Trim code | f-3dB (Hz) | Ripple (dB) | Gain at 1 kHz (dB) |
+|---|---|---|---|---|
+| tt | 0 | 3198 | 1.44 | -6.11 |
+| tt | 1 | 2877 | 1.49 | -6.27 |
+| tt | 2 | 2613 | 1.56 | -6.45 |
+| tt | 3 | 2395 | 1.65 | -6.59 |
+| slow | 0 | 2505 | 1.51 | -6.39 |
+| slow | 1 | 2253 | 1.55 | -6.55 |
+| slow | 2 | 2041 | 1.61 | -6.64 |
+| slow | 3 | 1865 | 1.67 | -6.63 |
+| fast | 0 | 4152 | 1.56 | -6.00 |
+| fast | 1 | 3732 | 1.58 | -6.04 |
+| fast | 2 | 3387 | 1.64 | -6.15 |
+| fast | 3 | 3106 | 1.71 | -6.25 |
+
+Each corner's trim code from the transistor ac bench (1 at tt, 0 at slow, 3 at fast) puts f-3dB
+inside 2.3 to 3.9 kHz. The wrong code does not everywhere (slow at codes 1 to 3, fast at code 0).
+These operating points are taken by source stepping: at slow, code 3, gmin stepping reached a
+spurious solution of the kit's res_xhigh_po model in an earlier run, with one Rbleed segment at
+about 8 kV.
 
 | Corner | Input (mVpp) | THD (%) | Gain at 1 kHz (dB) |
 |---|---|---|---|
-| tt | 50 | below 0.0009 | -8.96 |
-| tt | 100 | below 0.0012 | -8.96 |
-| tt | 200 | below 0.0026 | -8.96 |
-| tt | 300 | below 0.0042 | -8.96 |
-| tt | 400 | below 0.0059 | -8.96 |
-| slow | 400 | 0.0177 | -9.00 |
-| fast | 400 | 0.0027 | -8.88 |
+| tt | 50 | 0.0010 | -6.27 |
+| tt | 100 | 0.0019 | -6.27 |
+| tt | 200 | 0.0038 | -6.27 |
+| tt | 300 | 0.0057 | -6.27 |
+| tt | 400 | 0.0076 | -6.27 |
+| slow | 400 | 0.0200 | -6.56 |
+| fast | 400 | 0.0036 | -6.04 |
 
 THD is taken at code 1 over the last four periods of a 1 kHz sine (12 ms at tt and fast, 30 ms at
-slow). The tt figures are bounds set by the residual of the settling tail. doc/thd_level.png plots
-the tt rows. At full scale the model reads 0.0059 % at tt, against 0.031 % for the transistor thd
-bench, so most of the transistor filter's distortion comes from its TAAs.
+slow), and each figure lies above the residual of its settling tail (0.0003 % at most).
+doc/thd_level.png plots the tt rows. At full scale the model reads 0.0076 % at tt, against
+0.036 % for the transistor thd bench, so most of the transistor filter's distortion comes from
+its TAAs.
 
 | 200 samples, tt, code 1 | Mean | Sigma | Min | Max |
 |---|---|---|---|---|
-| f-3dB (Hz) | 2832.4 | 3.6 | 2823.3 | 2843.2 |
-| Ripple (dB) | 4.104 | 0.009 | 4.080 | 4.130 |
+| f-3dB (Hz) | 2877.0 | 4.4 | 2864.1 | 2891.4 |
+| Ripple (dB) | 1.486 | 0.015 | 1.444 | 1.525 |
 
 The spread uses the kit's mismatch (seeds 1 to 200) on the resistors, MIM capacitors and the
 transistors that stay in the model netlist, with the fitted TAA card from the tt model run. The
-TAAs' own mismatch, and so their offset, is not in it.
-
-At slow, code 3, gmin stepping reaches a spurious solution of the kit's res_xhigh_po model: one
-Rbleed segment carries about 8 kV and its voltage coefficient makes it a negative resistance, with
-the test pin at 2.48 kV. Source stepping (`.option gminsteps=0`) reaches the normal point, and the
-records take the trim-code operating points that way. The transistor filter at slow, code 3
-reached its normal operating point in a scratch run. The sf crossing shows the same signature;
-source stepping was not tried there.
-
+TAAs' own mismatch, and so their offset, is not in it. Three samples (142, 186 and 192) reached
+their operating point only by source stepping.
