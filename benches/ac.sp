@@ -23,7 +23,7 @@ save v(out) v(iout) v(vmid) v(test) v(avdd) i(vavdd) v(xdut.vrf)
 * off mid-supply, once more by source stepping, and then by gmin stepping down to 1e-11 s
 * only (each until the next reset). The kit resistor's voltage coefficient has spurious
 * solutions that any one of them can reach. out may sit 0.8 v from vmid, since the untrimmed
-* output offset is a reported figure and reaches 0.3 v under mismatch.
+* output offset is a reported figure and passes 0.3 v under mismatch.
 op
 if (abs(v(vmid) - v(avdd)/2) > 0.3) | (abs(v(xdut.vrf) - v(vmid)) > 0.3) | (abs(v(test) - v(vmid)) > 0.3) | (abs(v(out) - v(vmid)) > 0.8) | (-i(vavdd) < 5u) | (-i(vavdd) > 60u)
   option gminsteps=0

@@ -33,8 +33,8 @@ the 8 cores at the time, so they are upper bounds.
 | flow (stock flow on sky130hd, then timing at both corners) | 110 (90 wall, 2 cores) | once |
 
 A whole `signoff run signoff/ladder.toml` in the working tree took 9 min 43 s on 8 cores. The last
-whole CI run (.ci/run on a clean clone of commit 01e1be3, 8 cores, nothing else running: unit
-tests, layout, both configurations) took 1117 s. It ended SIGNOFF PASS for signoff/fdnr.toml and
+whole CI run (.ci/run on a clean clone of commit d2a1e49, 8 cores, nothing else running: unit
+tests, layout, both configurations) took 1092 s. It ended SIGNOFF PASS for signoff/fdnr.toml and
 SIGNOFF OPEN for signoff/ladder.toml, with everything that failed on the pending list and the
 four planted faults caught.
 
