@@ -32,7 +32,7 @@ proc model::ym_ratio {f tau omega_c} {
     if {$omega_c > 0} {
         set zero_im [expr {$w / $omega_c}]
     } else {
-        set tau [expr {$tau - 1.0 / $omega_c}]
+        set tau [model::folded_tau $tau $omega_c]
     }
     set pole_re 1.0
     set pole_im [expr {$w * $tau}]
