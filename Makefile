@@ -48,6 +48,7 @@ ac-plot: deps
 cases:
 	tclsh tests/cases/make_cases.tcl
 	tclsh tests/cases/make_loop_cases.tcl
+	cd tests/cases && ngspice -b ladder_ideal.sp > /dev/null
 
 # fdnr2's layout from the kit's device generators; magic exits 0 on a script error, so the
 # gds is removed first and must come back
