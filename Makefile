@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM = build/signoff/ladder.sim
 
-.PHONY: all deps test unit signoff ac-plot cases clean layout layout-png macro crossings
+.PHONY: all deps test unit signoff ac-plot cases clean layout layout-png macro crossings predistort
 
 all: test
 
@@ -75,6 +75,13 @@ crossings: deps
 	        --out build/crossings/$$bench.$$corner > build/crossings/$$bench.$$corner.log 2>&1; \
 	    head -1 build/crossings/$$bench.$$corner.log; \
 	done; done
+
+# the ladder's predistortion outside ci: the shunt arms measured in place at tt, slow and
+# fast, and the ladder's resistors and terminations fitted to them, written to
+# analysis/predistort_values.txt; ARGS=--reuse fits again on the last runs
+predistort: deps layout
+	@echo 'package require math::optimize' | tclsh >/dev/null 2>&1 || { apt-get update && apt-get install -y tcllib; }
+	tclsh analysis/predistort.tcl $(ARGS)
 
 clean:
 	rm -rf build

@@ -41,94 +41,152 @@ proc ladder::cdiv {a b} {
     list [expr {($ar * $br + $ai * $bi) / $m}] [expr {($ai * $br - $ar * $bi) / $m}]
 }
 
-# product of two abcd matrices, each {A B C D} of pairs
-proc ladder::chain {m n} {
-    lassign $m a b c d
-    lassign $n e f g h
-    list [cadd [cmul $a $e] [cmul $b $g]] [cadd [cmul $a $f] [cmul $b $h]] \
-        [cadd [cmul $c $e] [cmul $d $g]] [cadd [cmul $c $f] [cmul $d $h]]
-}
-
-# abcd matrix followed by a shunt admittance y
-proc ladder::shunt {m y} {
-    lassign $m a b c d
-    list [cadd $a [cmul $b $y]] $b [cadd $c [cmul $d $y]] $d
-}
-
-# abcd of one rtrim (a to b) at omega. The kit lumps each res_xhigh_po's body capacitance
-# at its two ends, so every segment is a pi of its own, and a segment whose switch is
-# closed carries the switch in parallel.
-proc ladder::rtrim {r rsw omega model} {
+# series impedances and node admittances of one rtrim (a, m1, m2, b). The kit lumps each
+# res_xhigh_po's body capacitance at its two ends, so every segment is a pi of its own.
+# Each segment's switch, closed or open, sits across it with its own series admittance and
+# its own load at both ends. Series parts are {re im} impedances at omega = 1 rad/s plus an
+# admittance part that scales with omega, so that cascade can take any frequency.
+proc ladder::segments {r rsw model} {
     variable shares
     variable sheet
     variable heads
     variable extra
     set kit [dict get $model resistor]
     if {$kit eq "ideal"} {
-        return [list {1.0 0.0} [list $r 0.0] {0.0 0.0} {1.0 0.0}]
+        return [list [list [list $r 0.0 0.0] {0.0 0.0 0.0} {0.0 0.0 0.0}] {{0.0 0.0} {0.0 0.0} {0.0 0.0} {0.0 0.0}}]
     }
     dict with kit {}
     set code [dict get $model code]
     set values [list [expr {[lindex $shares 0] * $r - $rsw}] \
         [expr {[lindex $shares 1] * $r}] [expr {[lindex $shares 2] * $r}]]
-    set z {}
-    set c {}
-    foreach x $values shorted [list 0 [expr {!($code & 1)}] [expr {!($code & 2)}]] {
+    set series {}
+    set ends {}
+    foreach x $values closed [list "" [expr {!($code & 1)}] [expr {!($code & 2)}]] {
         set length [expr {($x - $heads) / $sheet + $extra}]
         if {$length <= 0} {
             error "ladder: rtrim r=$r rsw=$rsw has a segment of length $length um"
         }
         set body [expr {$rho * $length + $gamma}]
-        if {$shorted} {
-            set body [expr {$body * $switch / ($body + $switch)}]
+        set cap [expr {$alpha * $length + $beta}]
+        if {$closed eq ""} {
+            lappend series [list $body 0.0 0.0]
+            lappend ends [list 0.0 $cap]
+        } elseif {$closed} {
+            lappend series [list $body [expr {1.0 / $switch}] 0.0]
+            lappend ends [list $on_g [expr {$cap + $on_c}]]
+        } else {
+            lappend series [list $body $off_series_g $off_series_c]
+            lappend ends [list $off_g [expr {$cap + $off_c}]]
         }
-        lappend z $body
-        lappend c [expr {$omega * ($alpha * $length + $beta)}]
     }
+    lassign $ends e0 e1 e2
+    set nodes [list $e0]
+    lappend nodes [list [expr {[lindex $e0 0] + [lindex $e1 0]}] [expr {[lindex $e0 1] + [lindex $e1 1]}]]
+    lappend nodes [list [expr {[lindex $e1 0] + [lindex $e2 0]}] [expr {[lindex $e1 1] + [lindex $e2 1]}]]
+    lappend nodes $e2
+    list $series $nodes
+}
 
-    # identity, then shunt, series, shunt ... with real series and imaginary shunt parts
-    lassign {1.0 0.0 0.0 0.0 0.0 0.0 1.0 0.0} ar ai br bi cr ci dr di
-    set caps [list [lindex $c 0] [expr {[lindex $c 0] + [lindex $c 1]}] \
-        [expr {[lindex $c 1] + [lindex $c 2]}] [lindex $c 2]]
-    foreach susceptance $caps series [concat $z [list {}]] {
-        set ar2 [expr {$ar - $bi * $susceptance}]
-        set ai [expr {$ai + $br * $susceptance}]
-        set cr2 [expr {$cr - $di * $susceptance}]
-        set ci [expr {$ci + $dr * $susceptance}]
+# abcd of a segments list at omega, as {ar ai br bi cr ci dr di}: shunt, series, shunt ...
+# Each series part {r g c} is r in parallel with g + j omega c, each shunt g + j omega c.
+proc ladder::cascade {parts omega} {
+    lassign $parts series nodes
+    set ar 1.0; set ai 0.0; set br 0.0; set bi 0.0
+    set cr 0.0; set ci 0.0; set dr 1.0; set di 0.0
+    foreach node $nodes part [concat $series [list {}]] {
+        lassign $node g c
+        set yi [expr {$omega * $c}]
+        set ar2 [expr {$ar + $br * $g - $bi * $yi}]
+        set ai [expr {$ai + $br * $yi + $bi * $g}]
+        set cr2 [expr {$cr + $dr * $g - $di * $yi}]
+        set ci [expr {$ci + $dr * $yi + $di * $g}]
         set ar $ar2
         set cr $cr2
-        if {$series eq ""} break
-        set br [expr {$ar * $series + $br}]
-        set bi [expr {$ai * $series + $bi}]
-        set dr [expr {$cr * $series + $dr}]
-        set di [expr {$ci * $series + $di}]
+        if {$part eq ""} break
+        lassign $part r pg pc
+        if {$pg == 0.0 && $pc == 0.0} {
+            set zr $r
+            set zi 0.0
+        } else {
+            set yr [expr {1.0 / $r + $pg}]
+            set yy [expr {$omega * $pc}]
+            set m [expr {$yr * $yr + $yy * $yy}]
+            set zr [expr {$yr / $m}]
+            set zi [expr {-$yy / $m}]
+        }
+        set br2 [expr {$ar * $zr - $ai * $zi + $br}]
+        set bi [expr {$ar * $zi + $ai * $zr + $bi}]
+        set dr2 [expr {$cr * $zr - $ci * $zi + $dr}]
+        set di [expr {$cr * $zi + $ci * $zr + $di}]
+        set br $br2
+        set dr $dr2
     }
+    list $ar $ai $br $bi $cr $ci $dr $di
+}
+
+# abcd of one rtrim (a to b) at omega, as four {re im} pairs
+proc ladder::rtrim {r rsw omega model} {
+    lassign [cascade [segments $r $rsw $model] $omega] ar ai br bi cr ci dr di
     list [list $ar $ai] [list $br $bi] [list $cr $ci] [list $dr $di]
 }
 
-# admittance into port 1 of m with port 2 ended in impedance z ("short" for none)
-proc ladder::input_admittance {m z} {
-    lassign $m a b c d
-    if {$z eq "short"} {
-        return [cdiv $d $b]
-    }
-    cdiv [cadd [cmul $c $z] $d] [cadd [cmul $a $z] $b]
+# flat abcd product m n
+proc ladder::product {m n} {
+    lassign $m ar ai br bi cr ci dr di
+    lassign $n er ei fr fi gr gi hr hi
+    list [expr {$ar * $er - $ai * $ei + $br * $gr - $bi * $gi}] \
+        [expr {$ar * $ei + $ai * $er + $br * $gi + $bi * $gr}] \
+        [expr {$ar * $fr - $ai * $fi + $br * $hr - $bi * $hi}] \
+        [expr {$ar * $fi + $ai * $fr + $br * $hi + $bi * $hr}] \
+        [expr {$cr * $er - $ci * $ei + $dr * $gr - $di * $gi}] \
+        [expr {$cr * $ei + $ci * $er + $dr * $gi + $di * $gr}] \
+        [expr {$cr * $fr - $ci * $fi + $dr * $hr - $di * $hi}] \
+        [expr {$cr * $fi + $ci * $fr + $dr * $hi + $di * $hr}]
 }
 
-# m in parallel with a capacitor of susceptance s from port to port, through y parameters
+# flat abcd m followed by a shunt admittance yr + j yi
+proc ladder::flat_shunt {m yr yi} {
+    lassign $m ar ai br bi cr ci dr di
+    list [expr {$ar + $br * $yr - $bi * $yi}] [expr {$ai + $br * $yi + $bi * $yr}] $br $bi \
+        [expr {$cr + $dr * $yr - $di * $yi}] [expr {$ci + $dr * $yi + $di * $yr}] $dr $di
+}
+
+# admittance into flat abcd m with port 2 ended in zr + j zi: (c z + d) / (a z + b)
+proc ladder::loaded {m zr zi} {
+    lassign $m ar ai br bi cr ci dr di
+    set nr [expr {$cr * $zr - $ci * $zi + $dr}]
+    set ni [expr {$cr * $zi + $ci * $zr + $di}]
+    set mr [expr {$ar * $zr - $ai * $zi + $br}]
+    set mi [expr {$ar * $zi + $ai * $zr + $bi}]
+    set m2 [expr {$mr * $mr + $mi * $mi}]
+    list [expr {($nr * $mr + $ni * $mi) / $m2}] [expr {($ni * $mr - $nr * $mi) / $m2}]
+}
+
+# flat abcd m in parallel with a capacitor of susceptance s from port to port, through
+# y parameters: y11 = d/b + js, y22 = a/b + js, y21 = -(1/b + js), and back
 proc ladder::bridge {m s} {
-    lassign $m a b c d
-    set y11 [cadd [cdiv $d $b] [list 0.0 $s]]
-    set y22 [cadd [cdiv $a $b] [list 0.0 $s]]
-    set y21 [cadd [cdiv {-1.0 0.0} $b] [list 0.0 [expr {-$s}]]]
-    set minus [cdiv {-1.0 0.0} $y21]
-    set det [cadd [cmul $y11 $y22] [cmul {-1.0 0.0} [cmul $y21 $y21]]]
-    list [cmul $y22 $minus] $minus [cmul $det $minus] [cmul $y11 $minus]
+    lassign $m ar ai br bi cr ci dr di
+    set b2 [expr {$br * $br + $bi * $bi}]
+    set ur [expr {$br / $b2}]
+    set ui [expr {-$bi / $b2 + $s}]
+    set u2 [expr {$ur * $ur + $ui * $ui}]
+    set wr [expr {$ur / $u2}]
+    set wi [expr {-$ui / $u2}]
+    set y11r [expr {($dr * $br + $di * $bi) / $b2}]
+    set y11i [expr {($di * $br - $dr * $bi) / $b2 + $s}]
+    set y22r [expr {($ar * $br + $ai * $bi) / $b2}]
+    set y22i [expr {($ai * $br - $ar * $bi) / $b2 + $s}]
+    set detr [expr {$y11r * $y22r - $y11i * $y22i - ($ur * $ur - $ui * $ui)}]
+    set deti [expr {$y11r * $y22i + $y11i * $y22r - 2.0 * $ur * $ui}]
+    list [expr {$y22r * $wr - $y22i * $wi}] [expr {$y22r * $wi + $y22i * $wr}] $wr $wi \
+        [expr {$detr * $wr - $deti * $wi}] [expr {$detr * $wi + $deti * $wr}] \
+        [expr {$y11r * $wr - $y11i * $wi}] [expr {$y11r * $wi + $y11i * $wr}]
 }
 
 # gain in dB of out against the source's emf at each of the model's frequencies
 proc ladder::response {values model} {
     variable names
+    variable resistors
     foreach name $names {
         if {![dict exists $values $name]} {
             error "ladder: no value for $name"
@@ -138,14 +196,19 @@ proc ladder::response {values model} {
             error "ladder: $name = [set $name] is not a positive number"
         }
     }
-    set rsw [dict get $model rsw]
+    foreach name $resistors {
+        set parts($name) [segments [set $name] [dict get $model rsw $name] $model]
+    }
     set wire [dict get $model wire]
-    set scale [dict get $model cap_scale]
+    foreach node {in na n1 n3 n5 n7} {
+        set c($node) [dict get $wire $node]
+    }
+    set c(n7) [expr {$c(n7) + $cout * [dict get $model cap_scale]}]
+    set bridge [expr {$cin * [dict get $model cap_scale]}]
     set source [dict get $model source_r]
-    set arms [dict get $model arms]
     foreach k {2 4 6 8} {
-        set arm_re($k) [dict get $arms $k re]
-        set arm_im($k) [dict get $arms $k im]
+        set arm_re($k) [dict get $model arms $k re]
+        set arm_im($k) [dict get $model arms $k im]
     }
     set buffer [dict exists $model buffer]
     if {$buffer} {
@@ -153,43 +216,67 @@ proc ladder::response {values model} {
             set $key [dict get $model buffer $key]
         }
     }
+    set reference [dict exists $model vmid]
+    if {$reference} {
+        set vmid_re [dict get $model vmid re]
+        set vmid_im [dict get $model vmid im]
+    }
     set pi [expr {acos(-1.0)}]
 
     set gains {}
     set i 0
     foreach f [dict get $model freqs] {
         set omega [expr {2.0 * $pi * $f}]
-        foreach name {ra rl1 rl2 rl3 rl4 rl5 rl6 rl7 rb} {
-            set m($name) [rtrim [set $name] [dict get $rsw $name] $omega $model]
-        }
-        foreach node {in na n1 n3 n5 n7} {
-            set y($node) [list 0.0 [expr {$omega * [dict get $wire $node]}]]
-        }
-        foreach k {2 4 6 8} node {n1 n3 n5 n7} {
-            set z($k) [list [lindex $arm_re($k) $i] [lindex $arm_im($k) $i]]
-        }
-        set y(n1) [cadd $y(n1) [input_admittance $m(rl2) $z(2)]]
-        set y(n3) [cadd $y(n3) [input_admittance $m(rl4) $z(4)]]
-        set y(n5) [cadd $y(n5) [input_admittance $m(rl6) $z(6)]]
-        set y(n7) [cadd $y(n7) [cdiv {1.0 0.0} $z(8)]]
-        set y(n7) [cadd $y(n7) [input_admittance $m(rb) short]]
-        set y(n7) [cadd $y(n7) [list 0.0 [expr {$omega * $cout * $scale}]]]
-        set h {1.0 0.0}
-        if {$buffer} {
-            set y(n7) [cadd $y(n7) [list [lindex $y_re $i] [lindex $y_im $i]]]
-            set h [list [lindex $h_re $i] [lindex $h_im $i]]
+        foreach name $resistors {
+            set m($name) [cascade $parts($name) $omega]
         }
 
-        set chain [list {1.0 0.0} [list $source 0.0] {0.0 0.0} {1.0 0.0}]
-        set chain [shunt $chain $y(in)]
-        set chain [chain $chain [bridge $m(ra) [expr {$omega * $cin * $scale}]]]
-        set chain [shunt $chain $y(na)]
-        foreach series {rl1 rl3 rl5 rl7} node {n1 n3 n5 n7} {
-            set chain [chain $chain $m($series)]
-            set chain [shunt $chain $y($node)]
+        # node admittances, each shunt arm through its rtrim
+        foreach node {in na n1 n3 n5 n7} {
+            set yr($node) 0.0
+            set yi($node) [expr {$omega * $c($node)}]
         }
-        set gain [cdiv $h [lindex $chain 0]]
-        lappend gains [expr {20.0 * log10(hypot([lindex $gain 0], [lindex $gain 1]))}]
+        foreach k {2 4 6} node {n1 n3 n5} {
+            lassign [loaded $m(rl$k) [lindex $arm_re($k) $i] [lindex $arm_im($k) $i]] gr gi
+            set yr($node) [expr {$yr($node) + $gr}]
+            set yi($node) [expr {$yi($node) + $gi}]
+        }
+        set zr [lindex $arm_re(8) $i]
+        set zi [lindex $arm_im(8) $i]
+        set z2 [expr {$zr * $zr + $zi * $zi}]
+        lassign $m(rb) ar ai br bi cr ci dr di
+        set b2 [expr {$br * $br + $bi * $bi}]
+        set yr(n7) [expr {$yr(n7) + $zr / $z2 + ($dr * $br + $di * $bi) / $b2}]
+        set yi(n7) [expr {$yi(n7) - $zi / $z2 + ($di * $br - $dr * $bi) / $b2}]
+        set hr 1.0
+        set hi 0.0
+        if {$buffer} {
+            set yr(n7) [expr {$yr(n7) + [lindex $y_re $i]}]
+            set yi(n7) [expr {$yi(n7) + [lindex $y_im $i]}]
+            set hr [lindex $h_re $i]
+            set hi [lindex $h_im $i]
+        }
+
+        # ra with the source termination across it
+
+        set chain [list 1.0 0.0 $source 0.0 0.0 0.0 1.0 0.0]
+        set chain [flat_shunt $chain $yr(in) $yi(in)]
+        set chain [product $chain [bridge $m(ra) [expr {$omega * $bridge}]]]
+        set chain [flat_shunt $chain $yr(na) $yi(na)]
+        foreach series {rl1 rl3 rl5 rl7} node {n1 n3 n5 n7} {
+            set chain [product $chain $m($series)]
+            set chain [flat_shunt $chain $yr($node) $yi($node)]
+        }
+        # the ladder's nodes move against vmid, the source's own reference
+        lassign $chain ar ai
+        set a2 [expr {$ar * $ar + $ai * $ai}]
+        set vr [expr {$ar / $a2}]
+        set vi [expr {-$ai / $a2}]
+        if {$reference} {
+            set vr [expr {$vr + [lindex $vmid_re $i]}]
+            set vi [expr {$vi + [lindex $vmid_im $i]}]
+        }
+        lappend gains [expr {20.0 * log10(hypot($hr, $hi) * hypot($vr, $vi))}]
         incr i
     }
     return $gains

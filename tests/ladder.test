@@ -53,8 +53,17 @@ test ladder-halved-d {halving every D moves f-3dB up by the square root of 2} -b
     near [dict get [ladder::figures $freqs $gains] f3db_hz] [expr {sqrt(2.0) * [dict get [ladder::figures $freqs $ideal] f3db_hz]}] 10.0
 } -result 1
 
+test ladder-vmid {the output adds vmid's own movement to the ladder's} -body {
+    set model [ladder::ideal_model {1.0} $ideal_d]
+    dict set model vmid {re {-0.25} im {0.0}}
+    set low [ladder::response $ideal_values $model]
+    set series [expr {1e3 + 29.47e6 + 1.677e6 + 2.535e6 + 2.292e6 + 2.082e6}]
+    near [lindex $low 0] [expr {20.0 * log10(38.06e6 / ($series + 38.06e6) - 0.25)}] 1e-3
+} -result 1
+
 # rtrim with kit devices that draw exactly their value and no capacitance
-set plain_kit {rho 3154.0 gamma [expr {184.0 - 0.0592 * 3154.0}] alpha 0.0 beta 0.0 switch 950.0}
+set plain_kit {rho 3154.0 gamma [expr {184.0 - 0.0592 * 3154.0}] alpha 0.0 beta 0.0 switch 950.0
+    on_g 0.0 on_c 0.0 off_g 0.0 off_c 0.0 off_series_g 0.0 off_series_c 0.0}
 proc plain_model {code} {
     dict create code $code resistor [subst $::plain_kit]
 }
@@ -80,7 +89,8 @@ test ladder-rtrim-code0 {code 0 against code 2, unequal in both orders} -body {
 # at low frequency y11 + y21 is each node's capacitance weighted by its share of the
 # resistance between it and the b end
 test ladder-rtrim-caps {body capacitance seen at the a end} -body {
-    set model [dict create code 3 resistor [dict create rho 3154.0 gamma 0.0 alpha 1e-16 beta 0.0 switch 950.0]]
+    set model [dict create code 3 resistor [dict create rho 3154.0 gamma 0.0 alpha 1e-16 beta 0.0 switch 950.0 \
+        on_g 0.0 on_c 0.0 off_g 0.0 off_c 0.0 off_series_g 0.0 off_series_c 0.0]]
     set omega 10.0
     lassign [ladder::rtrim 1e6 0.0 $omega $model] a b c d
     set y11 [ladder::cdiv $d $b]
@@ -89,6 +99,16 @@ test ladder-rtrim-caps {body capacitance seen at the a end} -body {
     set total [expr {$l0 + $l1 + $l2}]
     set expected [expr {1e-16 * ($l0 + ($l0 + $l1) * ($l1 + $l2) / $total + ($l1 + $l2) * $l2 / $total)}]
     near [expr {[lindex [ladder::cadd $y11 $y21] 1] / $omega}] $expected 1e-19
+} -result 1
+
+test ladder-rtrim-open {an open switch's series admittance sits across its segment} -body {
+    set kit [subst $::plain_kit]
+    dict set kit off_series_g [expr {1.0 / 1e6}]
+    set model [dict create code 1 resistor $kit]
+    lassign [lindex [ladder::rtrim 1e6 950.0 0.0 $model] 1] re
+    set lo [expr {0.12e6 * 1e6 / (0.12e6 + 1e6)}]
+    set hi [expr {0.24e6 * 950.0 / (0.24e6 + 950.0)}]
+    near $re [expr {1e6 - 950.0 - 0.12e6 + $lo + $hi}] 1e-3
 } -result 1
 
 test ladder-short-segment {an r too small for its heads fails} -body {
