@@ -1,7 +1,5 @@
-# predistortion of the passive ladder: measures the shunt arms in place at tt, slow and
-# fast, checks that the ladder solver reproduces the ac bench with them, and fits the
-# ladder's resistors and terminations to the worst ripple of the three corners. Run from
-# the project's root by `make predistort`; --reuse fits again on the last runs' data.
+# predistortion of the passive ladder, run from the project's root by make predistort;
+# --reuse fits again on the last runs' data
 lappend auto_path [file join [file dirname [info script]] .. tcl]
 package require measure
 package require ladder
@@ -548,20 +546,20 @@ set today [dict get $top values]
 dict set today cin [expr {[dict get $top units cin] * $unit_tt}]
 dict set today cout [expr {[dict get $top units cout] * $unit_tt}]
 foreach corner $corners {
-    set model [dict get $run($corner) model]
-    dict set model cap_scale [expr {[dict get $run($corner) unit] / $unit_tt}]
-    set model($corner) $model
+    set corner_model [dict get $run($corner) model]
+    dict set corner_model cap_scale [expr {[dict get $run($corner) unit] / $unit_tt}]
+    set model($corner) $corner_model
     set bench [dict get $run($corner) bench]
-    set freqs [dict get $model freqs]
+    set freqs [dict get $corner_model freqs]
     set bench_figures($corner) [ladder::figures $freqs $bench]
-    set solved [ladder::response $today $model]
+    set solved [ladder::response $today $corner_model]
     set today_figures($corner) [ladder::figures $freqs $solved]
     set match($corner) [ladder::deviation $freqs $solved $bench 20.0 [dict get $bench_figures($corner) f3db_hz]]
     puts [format "predistort: %s code %d, solver against the bench %.4f dB, 20 Hz to f-3dB" $corner [dict get $run($corner) code] $match($corner)]
     if {$match($corner) > $match_max} {
         error "predistort: the solver misses the ac bench at $corner by [format %.4f $match($corner)] dB in the passband (at most $match_max)"
     }
-    set fit_model($corner) [thinned $model]
+    set fit_model($corner) [thinned $corner_model]
 }
 
 # the fit, from today's values; restarted from its own result until it stops improving
