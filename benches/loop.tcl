@@ -177,6 +177,12 @@ proc typed_in {path} {
     return $text
 }
 set fixture [typed_in benches/fixture.inc]
+
+# the corner's production trim code
+source benches/trim_code.tcl
+set code [production_code $dir $env(SIGNOFF_HEADER)]
+puts "trim_code = $code"
+set fixture [at_code $fixture $code]
 if {![regsub -line "^(xdut .*) $top\$" $fixture "\\1 $extra ${top}_open" open_fixture]} {
     error "loop: no xdut line of $top in benches/fixture.inc"
 }
@@ -272,17 +278,26 @@ $measures
 .endc
 .end"]
 
-# figures
+# figures: margins at every unity crossing and every -180 degree point from 20 khz up,
+# where the loops' own poles and the passband's lie below (the ladder's poles cross unity
+# near 3 khz and the test null near 1 khz, and the ripple and ring rows judge those)
 set prints [measure::read_prints $log]
 foreach connection {ladder test} suffix {"" _test} {
     foreach number $numbers {
         set path [file join $dir ${connection}_$number.dat]
-        if {[catch {measure::phase_margin $path} result]} {
+        if {[catch {measure::loop_margins $path 20e3} result]} {
             puts "no margin for FDNR $number in the $connection connection: $result"
             continue
         }
         puts [format "pm%d%s_deg = %.6g" $number $suffix [dict get $result pm_deg]]
         puts [format "ugf%d%s_hz = %.6g" $number $suffix [dict get $result ugf_hz]]
+        puts [format "crossings%d%s = %d" $number $suffix [dict get $result crossings]]
+        if {[dict get $result gm_db] eq ""} {
+            puts "no gain margin for FDNR $number in the $connection connection: its phase passes -180 degrees nowhere from 20 kHz to 1 GHz"
+            continue
+        }
+        puts [format "gm%d%s_db = %.6g" $number $suffix [dict get $result gm_db]]
+        puts [format "f180_%d%s_hz = %.6g" $number $suffix [dict get $result f180_hz]]
     }
 }
 set values {}

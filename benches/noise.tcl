@@ -26,6 +26,12 @@ foreach part {supply.inc dut.inc} {
 }
 append fixture "\nvin src srcb dc 0 ac 1\n"
 
+# the corner's production trim code
+source benches/trim_code.tcl
+set code [production_code $env(SIGNOFF_DIR) $env(SIGNOFF_HEADER)]
+puts "trim_code = $code"
+set fixture [at_code $fixture $code]
+
 set result [noise::run [dict create \
     dir $env(SIGNOFF_DIR) header $env(SIGNOFF_HEADER) netlist $netlist \
     temp $env(SIGNOFF_TEMP) cell yucladderfilter path xdut \

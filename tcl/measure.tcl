@@ -351,3 +351,77 @@ proc measure::worst_margin {paths} {
     }
     return $worst
 }
+
+# every unity crossing and every -180 degree point of a loop gain at and above fmin,
+# from a wrdata file of db and phase in degrees. The phase margin at a crossing is the
+# phase's distance from -180 degrees (modulo 360), either side; the gain margin at a
+# -180 degree point is the gain's distance from 0 dB, either side, because a loop that
+# passes -180 degrees above unity is conditionally stable and must keep that excess.
+# No unity crossing at or above fmin is an error; no -180 degree point leaves gm_db empty.
+proc measure::loop_margins {path {fmin 0.0}} {
+    set rows [read_table $path 4]
+    if {[column $rows 0] ne [column $rows 2]} {
+        error "measure: $path: gain and phase are on different sweeps"
+    }
+    set previous 0.0
+    foreach f [column $rows 0] {
+        if {$f <= $previous} {
+            error "measure: $path: frequencies do not rise ($f Hz after $previous Hz)"
+        }
+        set previous $f
+    }
+    set kept {}
+    foreach row $rows {
+        if {[lindex $row 0] >= $fmin} {
+            lappend kept $row
+        }
+    }
+    if {[llength $kept] < 2} {
+        error "measure: $path: fewer than two points at or above [format %.4g $fmin] Hz"
+    }
+    set freqs [column $kept 0]
+    set gains [column $kept 1]
+    set phases [unwrap [column $kept 3]]
+
+    set crossings {}
+    set points {}
+    for {set i 1} {$i < [llength $freqs]} {incr i} {
+        set f0 [lindex $freqs [expr {$i - 1}]]
+        set f1 [lindex $freqs $i]
+        set g0 [lindex $gains [expr {$i - 1}]]
+        set g1 [lindex $gains $i]
+        set p0 [lindex $phases [expr {$i - 1}]]
+        set p1 [lindex $phases $i]
+
+        # unity crossing, linear in log f
+        if {($g0 > 0.0) != ($g1 > 0.0)} {
+            set t [expr {$g0 / ($g0 - $g1)}]
+            set phase [expr {$p0 + $t * ($p1 - $p0)}]
+            set wrapped [expr {$phase - 360.0 * floor(($phase + 180.0) / 360.0)}]
+            lappend crossings [list [expr {180.0 - abs($wrapped)}] [expr {$f0 * pow($f1 / $f0, $t)}]]
+        }
+
+        # each -180 degree line (180 + 360 k) that the phase passes
+        set n0 [expr {int(floor(($p0 - 180.0) / 360.0))}]
+        set n1 [expr {int(floor(($p1 - 180.0) / 360.0))}]
+        for {set k [expr {min($n0, $n1) + 1}]} {$k <= max($n0, $n1)} {incr k} {
+            set t [expr {(180.0 + 360.0 * $k - $p0) / ($p1 - $p0)}]
+            set gain [expr {$g0 + $t * ($g1 - $g0)}]
+            lappend points [list [expr {abs($gain)}] [expr {$f0 * pow($f1 / $f0, $t)}] $gain]
+        }
+    }
+    if {[llength $crossings] == 0} {
+        error "measure: $path: no unity crossing at or above [format %.4g $fmin] Hz"
+    }
+
+    lassign [lindex [lsort -real -index 0 $crossings] 0] pm ugf
+    set result [dict create pm_deg $pm ugf_hz $ugf crossings [llength $crossings] \
+        points [llength $points] gm_db "" f180_hz "" gain180_db ""]
+    if {[llength $points] > 0} {
+        lassign [lindex [lsort -real -index 0 $points] 0] gm f180 gain
+        dict set result gm_db $gm
+        dict set result f180_hz $f180
+        dict set result gain180_db $gain
+    }
+    return $result
+}

@@ -57,3 +57,43 @@ proc trim::code {f0s} {
     }
     return $best
 }
+
+# null frequencies that lone devices predict: d = 4 cs^2 rt for each fdnr, then
+# f0 = 1 / (2 pi sqrt(d rtest))
+proc trim::lone_f0s {cs rts rtest} {
+    if {[llength $rts] != 4} {
+        error "trim: expected four transresistances, got [llength $rts]"
+    }
+    foreach value [list $cs $rtest {*}$rts] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "trim: lone device value $value is not a positive number"
+        }
+    }
+    lmap rt $rts {
+        expr {1.0 / (2.0 * acos(-1.0) * sqrt(4.0 * $cs * $cs * $rt * $rtest))}
+    }
+}
+
+# the code handed back to an ngspice run as a one-point raw file, with its two bits
+proc trim::write_raw {path code scale} {
+    set fh [open $path w]
+    puts $fh "Title: trim\nDate: -\nPlotname: trim\nFlags: real\nNo. Variables: 4\nNo. Points: 1"
+    puts $fh "Variables:\n\t0\ttrim_code\tnotype\n\t1\ttrim_scale\tnotype\n\t2\tft0_set\tnotype\n\t3\tft1_set\tnotype"
+    puts $fh "Values:\n0\t$code\n\t$scale\n\t[expr {$code & 1}]\n\t[expr {$code >> 1}]"
+    close $fh
+}
+
+# the lone devices' values as an ngspice run echoes them: cs, rt of d2 to d8, rtest
+proc trim::read_lone {path} {
+    if {![file readable $path]} {
+        error "trim: no lone device file $path"
+    }
+    set fh [open $path r]
+    set values [regexp -all -inline {\S+} [read $fh]]
+    close $fh
+    if {[llength $values] != 6} {
+        error "trim: $path holds [llength $values] values, expected cs, four rt and rtest"
+    }
+    lassign $values cs rt2 rt4 rt6 rt8 rtest
+    lone_f0s $cs [list $rt2 $rt4 $rt6 $rt8] $rtest
+}

@@ -242,4 +242,81 @@ test margin-worst-failed {one loop that fails fails the worst} -body {
     measure::worst_margin [list [case loop_two_pole.dat] [case loop_dead_buffer.dat]]
 } -returnCodes error -match glob -result {*not above 20 dB}
 
+# loop margins above a lowest frequency, for the fdnr loops
+source [file join $root tests loop_formulas.tcl]
+proc margins_of {name {fmin 0.0}} { measure::loop_margins [case $name] $fmin }
+
+test loops-ideal-ladder {the ideal ladder's loop for d2 passes above 20 kHz} -body {
+    set result [margins_of loop_ideal_ladder.dat 20e3]
+    set ugf [unity_between ideal_ladder_loop 1e5 1e8]
+    set f180 [inverting_between ideal_ladder_loop 1e7 1e9]
+    list [dict get $result crossings] [dict get $result points] \
+        [near [dict get $result pm_deg] [margin_at ideal_ladder_loop $ugf] 0.2] \
+        [near [dict get $result ugf_hz] $ugf [expr {0.005 * $ugf}]] \
+        [near [dict get $result gm_db] [expr {-[loop_db ideal_ladder_loop $f180]}] 0.05] \
+        [expr {[dict get $result pm_deg] >= 45.0 && [dict get $result gm_db] >= 10.0}]
+} -result {1 1 1 1 1 1}
+
+test loops-passband-pole {from 1 kHz the same loop reads the passband pole's margin} -body {
+    set result [margins_of loop_ideal_ladder.dat 1e3]
+    list [dict get $result crossings] [expr {[dict get $result pm_deg] < 35.0}] \
+        [expr {[dict get $result ugf_hz] < 4e3}]
+} -result {2 1 1}
+
+test loops-two-pole {the two-pole loop's known margin, and no -180 degree point} -body {
+    set result [margins_of loop_two_pole.dat]
+    lassign [two_pole_margin] pm fc
+    list [near [dict get $result pm_deg] $pm 0.1] [near [dict get $result ugf_hz] $fc [expr {0.005 * $fc}]] \
+        [dict get $result points] [dict get $result gm_db]
+} -result {1 1 0 {}}
+
+test loops-conditional-excess {a loop above unity at -180 degrees: the excess is the margin} -body {
+    set result [margins_of loop_conditional_excess.dat]
+    set low [inverting_between conditional_excess 1e2 1e4]
+    list [dict get $result points] [near [dict get $result gm_db] [loop_db conditional_excess $low] 0.05] \
+        [expr {[dict get $result gain180_db] > 0.0}] [near [dict get $result f180_hz] $low [expr {0.01 * $low}]]
+} -result {2 1 1 1}
+
+test loops-conditional-below {the same form with the point below unity the worse} -body {
+    set result [margins_of loop_conditional_below.dat]
+    set high [inverting_between conditional_below 1e4 1e8]
+    set ugf [unity_between conditional_below 1e3 1e5]
+    list [dict get $result points] [near [dict get $result gm_db] [expr {-[loop_db conditional_below $high]}] 0.05] \
+        [expr {[dict get $result gain180_db] < 0.0}] [near [dict get $result pm_deg] [margin_at conditional_below $ugf] 0.2]
+} -result {2 1 1 1}
+
+test loops-worst-first {two crossings, the first the worse} -body {
+    set result [margins_of loop_crossings_first.dat]
+    set first [unity_between crossings_first 1e2 1e5]
+    list [dict get $result crossings] [near [dict get $result pm_deg] [margin_at crossings_first $first] 0.3] \
+        [near [dict get $result ugf_hz] $first [expr {0.01 * $first}]]
+} -result {2 1 1}
+
+test loops-worst-second {two crossings, the second the worse} -body {
+    set result [margins_of loop_crossings_second.dat]
+    set second [unity_between crossings_second 1e5 1e8]
+    list [dict get $result crossings] [near [dict get $result pm_deg] [margin_at crossings_second $second] 0.3] \
+        [near [dict get $result ugf_hz] $second [expr {0.01 * $second}]]
+} -result {2 1 1}
+
+test loops-no-crossing {a loop with no unity crossing above the lowest frequency fails} -body {
+    margins_of loop_two_pole.dat 2e6
+} -returnCodes error -match glob -result {*no unity crossing at or above*}
+
+test loops-too-high {a lowest frequency past the sweep fails} -body {
+    margins_of loop_two_pole.dat 1e9
+} -returnCodes error -match glob -result {*fewer than two points*}
+
+test loops-garbled {a field that is no number fails} -body {
+    margins_of loop_garbled.dat
+} -returnCodes error -match glob -result {*not a number: -1.x}
+
+test loops-sweeps {gain and phase on different sweeps fail} -body {
+    margins_of loop_sweeps.dat
+} -returnCodes error -match glob -result {*different sweeps}
+
+test loops-missing {a missing file fails} -body {
+    margins_of no_such_loop.dat
+} -returnCodes error -match glob -result {measure: no data file*}
+
 cleanupTests

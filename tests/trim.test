@@ -60,4 +60,54 @@ test trim-negative {a negative null fails} -body {
     trim::code [list 1500 -1485 1400 1600]
 } -returnCodes error -match glob -result {*not a positive number*}
 
+# lone devices
+proc nominal_rts {cs} {
+    lmap d $trim::nominal_d { expr {$d / (4.0 * $cs * $cs)} }
+}
+
+test trim-lone-nominal {lone devices at their nominal values give the nominal nulls} -body {
+    set f0s [trim::lone_f0s 24e-12 [nominal_rts 24e-12] 4.0e6]
+    list [near [lindex $f0s 0] [trim::nominal_f0 0] 1e-6] [near [lindex $f0s 3] [trim::nominal_f0 3] 1e-6] \
+        [trim::code $f0s]
+} -result {1 1 1}
+
+test trim-lone-cs-half {half the cs doubles every null} -body {
+    set f0s [trim::lone_f0s 12e-12 [nominal_rts 24e-12] 4.0e6]
+    list [near [lindex $f0s 1] [expr {2.0 * [trim::nominal_f0 1]}] 1e-6] [trim::code $f0s]
+} -result {1 3}
+
+test trim-lone-rtest {an rtest 1.5 times high lowers the nulls by its root} -body {
+    set f0s [trim::lone_f0s 24e-12 [nominal_rts 24e-12] 6.0e6]
+    list [near [lindex $f0s 2] [expr {[trim::nominal_f0 2] / sqrt(1.5)}] 1e-6] [trim::code $f0s]
+} -result {1 0}
+
+test trim-lone-file {values as an ngspice run echoes them} -body {
+    set rts [lmap rt [nominal_rts 24e-12] { format %.5E $rt }]
+    set path [makeFile "2.40000E-11 [join $rts] 4.00000E+06" lone_ok.txt]
+    trim::code [trim::read_lone $path]
+} -result 1
+
+test trim-lone-short {a file with a value missing fails} -body {
+    set path [makeFile "2.4E-11 1.2E+06 1.2E+06 1.4E+06 4.0E+06" lone_short.txt]
+    trim::read_lone $path
+} -returnCodes error -match glob -result {*holds 5 values*}
+
+test trim-lone-garbled {an empty echo field fails} -body {
+    set path [makeFile "2.4E-11 1.2E+06 1.2E+06 abc 1.0E+06 4.0E+06" lone_garbled.txt]
+    trim::read_lone $path
+} -returnCodes error -match glob -result {*not a positive number*}
+
+test trim-lone-missing {a missing file fails} -body {
+    trim::read_lone [file join [temporaryDirectory] no_such_lone.txt]
+} -returnCodes error -match glob -result {trim: no lone device file*}
+
+test trim-raw {the raw file carries the code's two bits} -body {
+    set path [makeFile {} trim_test.raw]
+    trim::write_raw $path 2 1.11
+    set fh [open $path r]
+    set text [read $fh]
+    close $fh
+    regexp {Values:\n0\t2\n\t1.11\n\t0\n\t1} $text
+} -result 1
+
 cleanupTests

@@ -9,22 +9,7 @@ proc write_file {name text} {
 
 set pi 3.14159265358979
 
-# complex numbers as {re im}
-proc cmul {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]
-}
-proc cdiv {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    set d [expr {$br * $br + $bi * $bi}]
-    list [expr {($ar * $br + $ai * $bi) / $d}] [expr {($ai * $br - $ar * $bi) / $d}]
-}
-proc cadd {a b} {
-    list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}]
-}
-proc pole {f fp} { cdiv {1.0 0.0} [list 1.0 [expr {$f / $fp}]] }
+source [file join tests loop_formulas.tcl]
 
 # the loops, each a proc of frequency
 proc two_pole {f} {
@@ -57,10 +42,10 @@ proc feedthrough {f} {
 
 # 40 points a decade from fstart to 100 MHz as ngspice's ac dec writes them,
 # db and phase; wrapped phase as ph() gives it, else continuous as cph()
-proc loop_case {name loop wrapped {fstart 10.0}} {
+proc loop_case {name loop wrapped {fstart 10.0} {fstop 1e8}} {
     set text ""
     set previous 0.0
-    set points [expr {int(round(40.0 * log10(1e8 / $fstart)))}]
+    set points [expr {int(round(40.0 * log10($fstop / $fstart)))}]
     for {set i 0} {$i <= $points} {incr i} {
         set f [expr {$fstart * pow(10.0, $i / 40.0)}]
         lassign [$loop $f] re im
@@ -81,6 +66,11 @@ loop_case loop_three_pole.dat three_pole 1
 loop_case loop_resonance.dat resonance 0
 loop_case loop_feedthrough.dat feedthrough 0
 loop_case loop_band_pass.dat band_pass 0 2e4
+loop_case loop_ideal_ladder.dat ideal_ladder_loop 0 1e3 1e9
+loop_case loop_conditional_excess.dat conditional_excess 0 1e2 1e8
+loop_case loop_conditional_below.dat conditional_below 0 1e2 1e8
+loop_case loop_crossings_first.dat crossings_first 0 1e2 1e8
+loop_case loop_crossings_second.dat crossings_second 0 1e2 1e8
 
 # garbled and mismatched files
 write_file loop_garbled.dat " 1.0e1 6.0e1  1.0e1 -0.5e0 \n 2.0e1 5.9e1  2.0e1 -1.x \n"
