@@ -8,25 +8,34 @@ vt1 t1 0 0
 vt0b t0b 0 0
 vt1b t1b 0 {vdd}
 
-* each node driven through 300 kohm, which puts the series null near 6 kHz, clear of 3 kHz
+* each node driven through 300 kohm, which puts the series null near 6 kHz, clear of 3 kHz;
+* the follower wells' junctions sit beside each fdnr, as in the top cell
 vs2 s2 vmid dc 0 ac 1
 rs2 s2 n2 300k
-xd2 n2 n2 vmid vrf b2a b2b t0 t0b t1 t1b avdd 0 fdnr2
+xd2 n2 n2 vmid vrf b2a b2b t0 t0b t1 t1b avdd 0 w2a1 w2a2 w2b1 w2b2 fdnr2
+xw2a w2a1 w2a2 avdd wells
+xw2b w2b1 w2b2 avdd wells
 ib2a b2a 0 100n
 ib2b b2b 0 100n
 vs4 s4 vmid dc 0 ac 1
 rs4 s4 n4 300k
-xd4 n4 n4 vmid vrf b4a b4b t0 t0b t1 t1b avdd 0 fdnr4
+xd4 n4 n4 vmid vrf b4a b4b t0 t0b t1 t1b avdd 0 w4a1 w4a2 w4b1 w4b2 fdnr4
+xw4a w4a1 w4a2 avdd wells
+xw4b w4b1 w4b2 avdd wells
 ib4a b4a 0 100n
 ib4b b4b 0 100n
 vs6 s6 vmid dc 0 ac 1
 rs6 s6 n6 300k
-xd6 n6 n6 vmid vrf b6a b6b t0 t0b t1 t1b avdd 0 fdnr6
+xd6 n6 n6 vmid vrf b6a b6b t0 t0b t1 t1b avdd 0 w6a1 w6a2 w6b1 w6b2 fdnr6
+xw6a w6a1 w6a2 avdd wells
+xw6b w6b1 w6b2 avdd wells
 ib6a b6a 0 100n
 ib6b b6b 0 100n
 vs8 s8 vmid dc 0 ac 1
 rs8 s8 n8 300k
-xd8 n8 n8 vmid vrf b8a b8b t0 t0b t1 t1b avdd 0 fdnr8
+xd8 n8 n8 vmid vrf b8a b8b t0 t0b t1 t1b avdd 0 w8a1 w8a2 w8b1 w8b2 fdnr8
+xw8a w8a1 w8a2 avdd wells
+xw8b w8b1 w8b2 avdd wells
 ib8a b8a 0 100n
 ib8b b8b 0 100n
 

@@ -13,7 +13,11 @@ vt1b t1b 0 {vdd}
 
 vs s vmid dc 0 ac 1
 rs s n 300k
-xd2 n n vmid vrf b1 b2 t0 t0b t1 t1b avdd 0 fdnr2
+* the follower wells' junctions, which the extraction lacks, beside the cell as in the top cell
+.include cells/wells.spice
+xd2 n n vmid vrf b1 b2 t0 t0b t1 t1b avdd 0 a11 a12 a21 a22 fdnr2
+xw1 a11 a12 avdd wells
+xw2 a21 a22 avdd wells
 ib1 b1 0 100n
 ib2 b2 0 100n
 

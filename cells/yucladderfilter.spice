@@ -27,11 +27,20 @@ xrl6 n5 r6 t0 t0b t1 t1b avdd avss rtrim r=204.4e3 rsw=1.9e3
 * test multiplexer: ladder switches, Rtest, Rbleed
 xmux test vmid r2 d2 r4 d4 r6 d6 n7 d8 sel0 sel1 sel2 sel3 vddl avdd avss testmux
 
-* fdnrs, sense and drive joined here
-xf2 d2 d2 vmid vrf ib0 ib1 t0 t0b t1 t1b avdd avss fdnr2
-xf4 d4 d4 vmid vrf ib2 ib3 t0 t0b t1 t1b avdd avss fdnr4
-xf6 d6 d6 vmid vrf ib4 ib5 t0 t0b t1 t1b avdd avss fdnr6
-xf8 d8 d8 vmid vrf ib6 ib7 t0 t0b t1 t1b avdd avss fdnr8
+* fdnrs, sense and drive joined here, each with its follower wells' junctions to the deep
+* n-well; they are placed here because magic extracts none, so the drawn fdnr2 carries them too
+xf2 d2 d2 vmid vrf ib0 ib1 t0 t0b t1 t1b avdd avss d2_a11 d2_a12 d2_a21 d2_a22 fdnr2
+xw2a d2_a11 d2_a12 avdd wells
+xw2b d2_a21 d2_a22 avdd wells
+xf4 d4 d4 vmid vrf ib2 ib3 t0 t0b t1 t1b avdd avss d4_a11 d4_a12 d4_a21 d4_a22 fdnr4
+xw4a d4_a11 d4_a12 avdd wells
+xw4b d4_a21 d4_a22 avdd wells
+xf6 d6 d6 vmid vrf ib4 ib5 t0 t0b t1 t1b avdd avss d6_a11 d6_a12 d6_a21 d6_a22 fdnr6
+xw6a d6_a11 d6_a12 avdd wells
+xw6b d6_a21 d6_a22 avdd wells
+xf8 d8 d8 vmid vrf ib6 ib7 t0 t0b t1 t1b avdd avss d8_a11 d8_a12 d8_a21 d8_a22 fdnr8
+xw8a d8_a11 d8_a12 avdd wells
+xw8b d8_a21 d8_a22 avdd wells
 
 * load termination: 0.75 C0 in parallel with RB. RB sets the dc gain to the passband's
 * -6.3 db rather than -6 db, because with RB = RA + RL1 + RL3 + RL5 + RL7 the bleed path

@@ -126,28 +126,41 @@ set taa_rows {
         }
     }
 }
-set taa_ports {inp inn out ib x1 x2 avdd avss}
+set taa_ports {inp inn out ib x1 x2 avdd avss a1 a2}
 
-# fdnr2's parts under the cs array; rf is rf0 rf1 rf2 of the schematic, with the nets at
+# fdnr2's parts under the cs array. Each trimmed resistor is its fixed part and two
+# segments (rf0 rf1 rf2 and likewise for lr1 and lr2 of the schematic), with the nets at
 # its ends and taps
 set cs_side 109.5
 set fdnr_row {
     rf avss {
         rf 207.76 28.37 56.72 vd r1 r2 vrf
+        lr1 238.51 32.57 65.10 vd la1 la2 vi
+        lr2 954.35 130.18 260.33 vi lb1 lb2 vrf
     }
     nmos avss {
         sw1n 4 0.5 r1 t0b r2 avss
         sw2n 4 0.5 r2 t1b vrf avss
+        sw3n 4 0.5 la1 t0b la2 avss
+        sw4n 4 0.5 la2 t1b vi avss
+        sw5n 4 0.5 lb1 t0b lb2 avss
+        sw6n 4 0.5 lb2 t1b vrf avss
     }
     pmos avdd {
         sw1p0 8 0.5 r1 t0 r2 avdd
         sw1p1 8 0.5 r1 t0 r2 avdd
         sw2p0 8 0.5 r2 t1 vrf avdd
         sw2p1 8 0.5 r2 t1 vrf avdd
+        sw3p0 8 0.5 la1 t0 la2 avdd
+        sw3p1 8 0.5 la1 t0 la2 avdd
+        sw4p0 8 0.5 la2 t1 vi avdd
+        sw4p1 8 0.5 la2 t1 vi avdd
+        sw5p0 8 0.5 lb1 t0 lb2 avdd
+        sw5p1 8 0.5 lb1 t0 lb2 avdd
+        sw6p0 8 0.5 lb2 t1 vrf avdd
+        sw6p1 8 0.5 lb2 t1 vrf avdd
     }
     res avss {
-        lr1 271.18 vd vi
-        lr2 1084.63 vi vrf
         rz 5.45 drive nz
     }
     mim {} {
@@ -155,9 +168,9 @@ set fdnr_row {
         cn 54.77 54.77 2 2 nz avss
     }
 }
-set taa1_nets {inp sense inn vmid out vd ib ib1 x1 x1a x2 x2a avdd avdd avss avss}
-set taa2_nets {inp vrf inn vi out drive ib ib2 x1 x1b x2 x2b avdd avdd avss avss}
-set ports {sense drive vmid vrf ib1 ib2 t0 t0b t1 t1b avdd avss}
+set taa1_nets {inp sense inn vmid out vd ib ib1 x1 x1a x2 x2a avdd avdd avss avss a1 a11 a2 a12}
+set taa2_nets {inp vrf inn vi out drive ib ib2 x1 x1b x2 x2b avdd avdd avss avss a1 a21 a2 a22}
+set ports {sense drive vmid vrf ib1 ib2 t0 t0b t1 t1b avdd avss a11 a12 a21 a22}
 
 # layout choices
 set cs_rows 4
@@ -309,8 +322,8 @@ proc mim_width {w columns} {
     expr {$columns * [mim_pitch_x $w] - 1.2}
 }
 
-# rf: equal segments in series, the trim taps toward the vrf end, a dummy segment tied
-# to the ring at each end
+# trimmed resistor: equal segments in series, the trim taps toward its last net, a dummy
+# segment tied to the ring at each end
 proc rf {name lengths nets x y} {
     set seg [expr {round(100 * [lindex $lengths 1] / $::rf_split) / 100.0}]
     set counts [lmap length $lengths {expr {round($length / $seg)}}]
@@ -399,6 +412,7 @@ proc row {groups y} {
                     foreach net [lrange $line 4 7] {
                         lappend nets $net $name.$net
                     }
+                    lappend nets $rail $name.rail
                     set x [expr {$x + $width + 0.3}]
                 }
                 mim {
@@ -478,8 +492,6 @@ proc row {groups y} {
             set x1 [lindex $::ring([lindex $names end]) 1]
             hwire m1 $x0 $x1 [expr {$y + 0.115}] 0.23
             set ::pin($name.rail) [list sd [expr {$x0 + 0.3}] [expr {$y + 0.115}]]
-            lappend nets $rail $name.rail
-        } elseif {$kind eq "rf"} {
             lappend nets $rail $name.rail
         }
     }
