@@ -109,29 +109,30 @@ if (abs(tap_shift_mv) < 10) | (abs(tap_null_uv) > 10)
   quit 1
 end
 
-* saturation margin over the input range, inputs and output at either end together and apart
+* saturation margin over mid-supply plus and minus 0.45 V (a node's signal and its 3 sigma
+* offset), inputs and output at either end together and apart
 set margin = 10
 set worst = none
 foreach case 1 2 3 4
   if $case = 1
-    alter vinp dc = -0.4
-    alter vinn dc = -0.4
-    alter vout dc = -0.4
+    alter vinp dc = -0.45
+    alter vinn dc = -0.45
+    alter vout dc = -0.45
   end
   if $case = 2
-    alter vinp dc = 0.4
-    alter vinn dc = 0.4
-    alter vout dc = 0.4
+    alter vinp dc = 0.45
+    alter vinn dc = 0.45
+    alter vout dc = 0.45
   end
   if $case = 3
-    alter vinp dc = -0.4
-    alter vinn dc = 0.4
-    alter vout dc = 0.4
+    alter vinp dc = -0.45
+    alter vinn dc = 0.45
+    alter vout dc = 0.45
   end
   if $case = 4
-    alter vinp dc = 0.4
-    alter vinn dc = -0.4
-    alter vout dc = -0.4
+    alter vinp dc = 0.45
+    alter vinn dc = -0.45
+    alter vout dc = -0.45
   end
   op
   foreach dev pb ps1 ps2 pc1 pc2 p1 p2 u2 uc2 o2 oc2 pb1 pd
@@ -142,7 +143,7 @@ foreach case 1 2 3 4
       set worst = $dev
     end
   end
-  foreach dev n1 n2 d1 k1 d2 k2 k3 kc3 o1 oc1 nc nd kd
+  foreach dev n1 n2 d1 k1 d2 k2 k3 kc3 o1 oc1 nc nd kd ka1 ka2
     set ndev = m.xdut.x{$dev}.msky130_fd_pr__nfet_g5v0d10v5
     let m = @{$ndev}[vds] - abs(@{$ndev}[vdsat])
     if m < $margin
@@ -170,14 +171,19 @@ let ym_err_pct = (abs(ym)/(2*abs(ycs)) - 1)*100
 let ym_phase_mrad = (cph(ym) - pi/2)*1e3
 let cs_pf = abs(ycs)/(2*pi*3e3)*1e12
 print ym_err_pct ym_phase_mrad cs_pf
+if (abs(ym_err_pct) > 20) | (cs_pf < 10)
+  echo error: no transadmittance near 2 s Cs at 3 kHz
+  quit 1
+end
 
-* transadmittance from 1 kHz to 100 MHz, as a ratio to 2 s Cs
-ac dec 10 1k 100meg
+* transadmittance from 1 kHz to 200 MHz, as a ratio to 2 s Cs; its peak is taken up to
+* 3 MHz, above the fdnr loops' crossover
+ac dec 40 1k 200meg
 let ratio = -i(vout)/(2*i(vcref))
 let mag = abs(ratio)
 let ph = cph(ratio)*180/pi
 let ymag = abs(i(vout))*1e6
-meas ac ym_peak_ratio max mag
+meas ac ym_peak_ratio max mag from=1k to=3meg
 meas ac ym_30k_deg find ph at=30k
 meas ac ym_300k_deg find ph at=300k
 meas ac ym_1meg_deg find ph at=1meg

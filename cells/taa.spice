@@ -89,11 +89,15 @@ xpd vcp vcp pd pd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 
 * diode and its copy went into triode at fast and ym fell by 8 %
 xrco vcp vco avss sky130_fd_pr__res_xhigh_po_0p35 l=425
 xrpd avdd pd avss sky130_fd_pr__res_xhigh_po_0p35 l=867
-* sink gates through a 10 mohm, 0.27 pF low-pass (59 kHz): above it the followers are plain,
-* because a cancellation that reaches the mirror poles rings the inner loop near 300 kHz and
-* turns ym by 180 degrees where the fdnr loop gain is still far above 1
-xrf1 p1 g1 avss sky130_fd_pr__res_xhigh_po_0p35 l=1356
-xcf1 g1 avss sky130_fd_pr__cap_mim_m3_1 w=11.62 l=11.62
-xrf2 p2 g2 avss sky130_fd_pr__res_xhigh_po_0p35 l=1356
-xcf2 g2 avss sky130_fd_pr__cap_mim_m3_1 w=11.62 l=11.62
+* sink gates through a lag network: 4.4 mohm in series, then 11 mohm and 1.15 pF to avss (pole
+* 9 kHz, zero 12.6 kHz). Below the pole the sinks copy the followers in full; above the zero
+* they copy 71 %, flat, so the cancellation loop keeps its phase and ym peaks at 1.05 times
+* 2 s Cs (a plain 59 kHz low-pass peaked at 1.56 near 20 kHz). The price is ym's phase at
+* 3 kHz, 59 mrad against 29, which the ladder's predistortion takes up
+xrf1 p1 g1 avss sky130_fd_pr__res_xhigh_po_0p35 l=600
+xrz1 g1 z1 avss sky130_fd_pr__res_xhigh_po_0p35 l=1500
+xcf1 z1 avss sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+xrf2 p2 g2 avss sky130_fd_pr__res_xhigh_po_0p35 l=600
+xrz2 g2 z2 avss sky130_fd_pr__res_xhigh_po_0p35 l=1500
+xcf2 z2 avss sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 .ends taa

@@ -72,8 +72,10 @@ set taa_rows {
             n1b 10 1 avdd inp a1 a1
         }
         res avss {
-            rf2 1356 p2 g2
-            rf1 1356 p1 g1
+            rz2 1500 g2 z2
+            rf2 600 p2 g2
+            rf1 600 p1 g1
+            rz1 1500 g1 z1
             rpb 422 avdd pb
             rpb1 422 avdd pb1
         }
@@ -107,10 +109,10 @@ set taa_rows {
             ka2 0.42 4 a2 kd avss avss
         }
         mim {} {
-            cfd0 4 11.62 1 1 avss avss
-            cf1 11.62 11.62 1 1 g1 avss
-            cf2 11.62 11.62 1 1 g2 avss
-            cfd1 4 11.62 1 1 avss avss
+            cfd0 4 24 1 1 avss avss
+            cf1 24 24 1 1 z1 avss
+            cf2 24 24 1 1 z2 avss
+            cfd1 4 24 1 1 avss avss
         }
     }
     {
