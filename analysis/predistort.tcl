@@ -7,8 +7,26 @@ package require math::optimize
 package require trim
 
 set started [clock milliseconds]
-set reuse [expr {"--reuse" in $argv}]
+set reuse 0
 set build build/predistort
+set arguments $argv
+while {[llength $arguments]} {
+    set arguments [lassign $arguments option]
+    switch -- $option {
+        --reuse {
+            set reuse 1
+        }
+        --runs {
+            set arguments [lassign $arguments build]
+            if {$build eq ""} {
+                error "predistort: --runs needs a folder"
+            }
+        }
+        default {
+            error "predistort: unknown argument $option (--reuse, --runs DIR)"
+        }
+    }
+}
 set corners {tt slow fast}
 set top_path cells/yucladderfilter.spice
 set values_path analysis/predistort_values.txt
@@ -278,7 +296,7 @@ vlone_off lone_off 0 0
     }
     foreach line [lrange $lines 1 end] {
         if {$line eq ".include benches/fixture.inc"} {
-            append deck ".include fixture.inc\n$lone"
+            append deck ".include [file join $build fixture.inc]\n$lone"
             dict incr found fixture
         } elseif {[string match "save *" $line]} {
             append deck "$line [join [lsort -unique $names]]\n"
@@ -298,49 +316,65 @@ vlone_off lone_off 0 0
     write_text [file join $build arms.sp] $deck
 }
 
-# signoff sim at every corner, two at a time
+# the arms deck and the ac bench at every corner, two runs at a time
 proc simulate {} {
     global build corners
-    set ::queue $corners
+    set ::queue {}
+    foreach corner $corners {
+        lappend ::queue [list analysis/predistort.toml arms $corner] [list signoff/ladder.toml ac $corner]
+    }
     set ::running 0
+    set ::failed {}
     launch
     launch
     while {$::running > 0} {
         vwait ::running
     }
-    foreach corner $corners {
-        if {$::status($corner)} {
-            puts $::log($corner)
-        }
+    if {[llength $::failed]} {
+        error "predistort: [join $::failed {, }] failed"
     }
 }
 
 proc launch {} {
     if {[llength $::queue] == 0} return
-    set corner [lindex $::queue 0]
-    set ::queue [lrange $::queue 1 end]
-    set out [file join $::build arms.$corner]
+    set ::queue [lassign $::queue job]
+    lassign $job config bench corner
+    set out [file join $::build $bench.$corner]
     file delete -force $out
-    set ::log($corner) ""
-    set pipe [open |[list signoff sim analysis/predistort.toml arms --corner $corner --samples 0 --out $out 2>@1] r]
+    set ::log($job) ""
+    set ::begun($job) [clock milliseconds]
+    set command [list signoff sim $config $bench --corner $corner --samples 0 --out $out]
+    if {$bench eq "arms"} {
+        lappend command -D runs=$::build
+    }
+    set pipe [open |[concat $command [list 2>@1]] r]
     fconfigure $pipe -blocking 0
-    fileevent $pipe readable [list collect $pipe $corner]
+    fileevent $pipe readable [list collect $pipe $job]
     incr ::running
-    puts "predistort: arms at $corner, in $out"
+    puts "predistort: $bench at $corner, in $out"
 }
 
-proc collect {pipe corner} {
-    append ::log($corner) [read $pipe]
+# signoff sim exits non-zero on a missed row of the ac bench, so a run is judged by its data
+proc collect {pipe job} {
+    append ::log($job) [read $pipe]
     if {![eof $pipe]} return
     fconfigure $pipe -blocking 1
-    set ::status($corner) [catch {close $pipe}]
-    puts "predistort: arms at $corner done[expr {$::status($corner) ? ", exit status non-zero" : ""}]"
+    set status [catch {close $pipe}]
+    lassign $job config bench corner
+    set seconds [expr {([clock milliseconds] - $::begun($job)) / 1000.0}]
+    set ::run_seconds($bench.$corner) $seconds
+    set folder [file join $::build $bench.$corner spec $bench $corner]
+    if {![file exists [file join $folder ac.dat]] || ($bench eq "arms" && ![file exists [file join $folder arms.dat]])} {
+        puts $::log($job)
+        lappend ::failed "$bench at $corner"
+    }
+    puts [format "predistort: %s at %s done in %.0f s%s" $bench $corner $seconds [expr {$status ? ", exit status non-zero" : ""}]]
     launch
     incr ::running -1
 }
 
-proc run_folder {corner} {
-    file join $::build arms.$corner spec arms $corner
+proc run_folder {bench corner} {
+    file join $::build $bench.$corner spec $bench $corner
 }
 
 proc complex_at {vector index} {
@@ -350,18 +384,27 @@ proc complex_at {vector index} {
 # the corner's solver model from its run
 proc corner_model {corner top} {
     global long_um short_um
-    set folder [run_folder $corner]
-    set rows [measure::read_table [file join $folder ac.dat] 4]
+    set folder [run_folder arms $corner]
+    set bench_folder [run_folder ac $corner]
+    set rows [measure::read_table [file join $bench_folder ac.dat] 4]
     set freqs [measure::column $rows 0]
     set bench [measure::column $rows 1]
+    set rows [measure::read_table [file join $folder ac.dat] 4]
+    if {[measure::column $rows 0] ne $freqs} {
+        error "predistort: the arms run and the ac bench at $corner are on different sweeps"
+    }
+    set probed [measure::column $rows 1]
     set names [dict keys [vectors]]
     set data [ladder::read_measurement [file join $folder arms.dat] $names]
     if {[dict get $data freqs] ne $freqs} {
         error "predistort: arms.dat and ac.dat of $corner are on different sweeps"
     }
     set v [dict get $data vectors]
-    set prints [measure::read_prints [file join $folder run.log]]
-    set code [expr {int([measure::printed $prints trim_code])}]
+    set code [expr {int([measure::printed [measure::read_prints [file join $folder run.log]] trim_code])}]
+    set bench_code [expr {int([measure::printed [measure::read_prints [file join $bench_folder run.log]] trim_code])}]
+    if {$code != $bench_code} {
+        error "predistort: the arms run at $corner picked trim code $code, the ac bench $bench_code"
+    }
 
     # lone devices at the point nearest 1 kHz
     set index 0
@@ -431,8 +474,8 @@ proc corner_model {corner top} {
 
     set model [dict create freqs $freqs source_r 1000.0 code $code resistor $resistor \
         cap_scale 1.0 wire [dict get $top wire] arms $arms buffer $buffer rsw [dict get $top rsw] vmid $vmid]
-    dict create model $model bench $bench unit $unit code $code folder $folder \
-        resistor $resistor
+    dict create model $model bench $bench probed $probed unit $unit code $code folder $folder \
+        bench_folder $bench_folder resistor $resistor
 }
 
 proc pick {values keep} {
@@ -557,7 +600,18 @@ foreach corner $corners {
     set match($corner) [ladder::deviation $freqs $solved $bench 20.0 [dict get $bench_figures($corner) f3db_hz]]
     puts [format "predistort: %s code %d, solver against the bench %.4f dB, 20 Hz to f-3dB" $corner [dict get $run($corner) code] $match($corner)]
     if {$match($corner) > $match_max} {
-        error "predistort: the solver misses the ac bench at $corner by [format %.4f $match($corner)] dB in the passband (at most $match_max)"
+        set at 0.0
+        foreach f $freqs g $solved r $bench {
+            if {$f >= 20.0 && $f <= [dict get $bench_figures($corner) f3db_hz] && abs($g - $r) >= $match($corner)} {
+                set at $f
+            }
+        }
+        error "predistort: the solver misses the ac bench at $corner by [format %.4f $match($corner)] dB in the passband, at [format %.0f $at] Hz (at most $match_max)"
+    }
+    set probe($corner) [ladder::deviation $freqs [dict get $run($corner) probed] $bench 20.0 [lindex $freqs end]]
+    puts [format "predistort: %s, the probed deck against the ac bench %.5f dB over the sweep" $corner $probe($corner)]
+    if {$probe($corner) > 0.001} {
+        error "predistort: the 0 V probes move the response at $corner by [format %.4f $probe($corner)] dB"
     }
     set fit_model($corner) [thinned $corner_model]
 }
@@ -605,6 +659,7 @@ foreach corner $corners {
 append text [format "time: %.0f s simulating, %.0f s fitting, %d solver evaluations%s\n" \
     [expr {($simulated - $started) / 1000.0}] [expr {($finished - $simulated) / 1000.0}] $evaluations \
     [expr {$reuse ? " (runs reused from an earlier make predistort)" : ""}]]
+append text [format "probed deck against the ac bench over the sweep: %s\n" [join [lmap corner $corners {format "%s %.5f dB" $corner $probe($corner)}] ", "]]
 append text [format "solver against the ac bench, 20 Hz to f-3dB: %s\n" [join [lmap corner $corners {format "%s %.4f dB" $corner $match($corner)}] ", "]]
 append text "\nvalues (rtrim r in ohm at code 1, terminations in pF at tt)\n"
 foreach name {ra rl1 rl2 rl3 rl4 rl5 rl6 rl7 rb} {
