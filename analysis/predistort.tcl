@@ -252,7 +252,7 @@ proc vectors {} {
     foreach node {na n1 n3 n5} {
         lappend list $node v(xdut.$node)
     }
-    foreach lone {long short switch open unit} {
+    foreach lone {long short switch open unit switch_back open_back} {
         lappend list ${lone}_a i(v${lone}_a) ${lone}_b i(v${lone}_b)
     }
     return $list
@@ -280,10 +280,13 @@ vlone_off lone_off 0 0
         append lone "v${name}_a ${name}_a 0 dc {vdd/2} ac 1\nv${name}_b ${name}_b 0 dc {vdd/2}\n"
         append lone "x$name ${name}_a ${name}_b$body $device\n"
     }
-    append lone "vswitch_a switch_a 0 dc {vdd/2} ac 1\nvswitch_b switch_b 0 dc {vdd/2}\n"
-    append lone "xswitch switch_a switch_b lone_on lone_off lone_dd 0 tgate\n"
-    append lone "vopen_a open_a 0 dc {vdd/2} ac 1\nvopen_b open_b 0 dc {vdd/2}\n"
-    append lone "xopen open_a open_b lone_off lone_on lone_dd 0 tgate\n"
+    # each switch driven from either end, because its capacitances are not reciprocal
+    foreach {name on off} {switch lone_on lone_off open lone_off lone_on} {
+        append lone "v${name}_a ${name}_a 0 dc {vdd/2} ac 1\nv${name}_b ${name}_b 0 dc {vdd/2}\n"
+        append lone "x$name ${name}_a ${name}_b $on $off lone_dd 0 tgate\n"
+        append lone "v${name}_back_a ${name}_back_a 0 dc {vdd/2}\nv${name}_back_b ${name}_back_b 0 dc {vdd/2} ac 1\n"
+        append lone "x${name}_back ${name}_back_a ${name}_back_b $on $off lone_dd 0 tgate\n"
+    }
 
     set lines [split [read_text benches/ac.sp] \n]
     set deck "arm one-ports of the ladder in place, at the ac bench's trim code (written by analysis/predistort.tcl)\n"
@@ -419,6 +422,12 @@ proc corner_model {corner top} {
         set through($lone) [list $br $bi]
         set into($lone) [list [expr {-$ar}] [expr {-$ai}]]
     }
+    foreach lone {switch_back open_back} {
+        lassign [complex_at [dict get $v ${lone}_a] $index] ar ai
+        lassign [complex_at [dict get $v ${lone}_b] $index] br bi
+        set through($lone) [list $ar $ai]
+        set into($lone) [list [expr {-$br}] [expr {-$bi}]]
+    }
     foreach lone {long short switch} {
         lassign $through($lone) br bi
         if {$br <= 0} {
@@ -437,7 +446,7 @@ proc corner_model {corner top} {
         alpha $alpha beta [expr {$c(long) - $alpha * $long_um}] switch $r(switch)]
 
     # each switch as a pi: its series admittance, and at each end what it loads the node with
-    foreach lone {switch open} state {on off} {
+    foreach lone {switch open switch_back open_back} state {on off on_b off_b} {
         lassign $into($lone) ir ii
         lassign $through($lone) tr ti
         dict set resistor ${state}_g [expr {$ir - $tr}]

@@ -44,8 +44,11 @@ proc ladder::cdiv {a b} {
 # series impedances and node admittances of one rtrim (a, m1, m2, b). The kit lumps each
 # res_xhigh_po's body capacitance at its two ends, so every segment is a pi of its own.
 # Each segment's switch, closed or open, sits across it with its own series admittance and
-# its own load at both ends. Series parts are {re im} impedances at omega = 1 rad/s plus an
-# admittance part that scales with omega, so that cascade can take any frequency.
+# a load at each end. The switch's capacitances are not reciprocal, so its two ends load
+# their nodes differently (on_g and on_c at its first terminal, on_b_g and on_b_c at its
+# second, likewise off_); a model without the second end's figures takes the first's.
+# Series parts are {re im} impedances at omega = 1 rad/s plus an admittance part that
+# scales with omega, so that cascade can take any frequency.
 proc ladder::segments {r rsw model} {
     variable shares
     variable sheet
@@ -54,6 +57,13 @@ proc ladder::segments {r rsw model} {
     set kit [dict get $model resistor]
     if {$kit eq "ideal"} {
         return [list [list [list $r 0.0 0.0] {0.0 0.0 0.0} {0.0 0.0 0.0}] {{0.0 0.0} {0.0 0.0} {0.0 0.0} {0.0 0.0}}]
+    }
+    foreach state {on off} {
+        foreach part {g c} {
+            if {![dict exists $kit ${state}_b_$part]} {
+                dict set kit ${state}_b_$part [dict get $kit ${state}_$part]
+            }
+        }
     }
     dict with kit {}
     set code [dict get $model code]
@@ -70,20 +80,22 @@ proc ladder::segments {r rsw model} {
         set cap [expr {$alpha * $length + $beta}]
         if {$closed eq ""} {
             lappend series [list $body 0.0 0.0]
-            lappend ends [list 0.0 $cap]
+            lappend ends [list [list 0.0 $cap] [list 0.0 $cap]]
         } elseif {$closed} {
             lappend series [list $body [expr {1.0 / $switch}] 0.0]
-            lappend ends [list $on_g [expr {$cap + $on_c}]]
+            lappend ends [list [list $on_g [expr {$cap + $on_c}]] [list $on_b_g [expr {$cap + $on_b_c}]]]
         } else {
             lappend series [list $body $off_series_g $off_series_c]
-            lappend ends [list $off_g [expr {$cap + $off_c}]]
+            lappend ends [list [list $off_g [expr {$cap + $off_c}]] [list $off_b_g [expr {$cap + $off_b_c}]]]
         }
     }
-    lassign $ends e0 e1 e2
-    set nodes [list $e0]
-    lappend nodes [list [expr {[lindex $e0 0] + [lindex $e1 0]}] [expr {[lindex $e0 1] + [lindex $e1 1]}]]
-    lappend nodes [list [expr {[lindex $e1 0] + [lindex $e2 0]}] [expr {[lindex $e1 1] + [lindex $e2 1]}]]
-    lappend nodes $e2
+    set nodes [list [lindex $ends 0 0]]
+    foreach before [lrange $ends 0 end-1] after [lrange $ends 1 end] {
+        lassign [lindex $before 1] g1 c1
+        lassign [lindex $after 0] g2 c2
+        lappend nodes [list [expr {$g1 + $g2}] [expr {$c1 + $c2}]]
+    }
+    lappend nodes [lindex $ends end 1]
     list $series $nodes
 }
 

@@ -111,6 +111,25 @@ test ladder-rtrim-open {an open switch's series admittance sits across its segme
     near $re [expr {1e6 - 950.0 - 0.12e6 + $lo + $hi}] 1e-3
 } -result 1
 
+# a closed switch's two ends load their nodes unequally; at code 1 only the 0.24 r segment's
+# switch is closed, its first end on m2 and its second on b
+test ladder-rtrim-switch-ends {each end of a closed switch carries its own load} -body {
+    set kit [subst $::plain_kit]
+    dict set kit on_c 20e-15
+    dict set kit on_b_c 5e-15
+    set nodes [lindex [ladder::segments 1e6 950.0 [dict create code 1 resistor $kit]] 1]
+    set swapped [dict replace $kit on_c 5e-15 on_b_c 20e-15]
+    set back [lindex [ladder::segments 1e6 950.0 [dict create code 1 resistor $swapped]] 1]
+    list [lmap node $nodes {format %.0e [lindex $node 1]}] [lmap node $back {format %.0e [lindex $node 1]}]
+} -result {{0e+00 0e+00 2e-14 5e-15} {0e+00 0e+00 5e-15 2e-14}}
+
+test ladder-rtrim-switch-symmetric {a kit without the second end's figures takes the first's} -body {
+    set kit [subst $::plain_kit]
+    dict set kit on_c 20e-15
+    set nodes [lindex [ladder::segments 1e6 950.0 [dict create code 1 resistor $kit]] 1]
+    lmap node $nodes {format %.0e [lindex $node 1]}
+} -result {0e+00 0e+00 2e-14 2e-14}
+
 test ladder-short-segment {an r too small for its heads fails} -body {
     ladder::rtrim 1000.0 950.0 1.0 [plain_model 1]
 } -returnCodes error -match glob -result {*segment of length*}
