@@ -358,3 +358,14 @@ lower-impedance side, are the next layout step.
   try, and say so in their logs. That sample's figures carry gmin at 1e-11 S. The ac bench also
   allowed out only 0.3 V from vmid, which a real output offset under mismatch can exceed, so it
   now allows 0.8 V.
+
+## Predistortion solver against the ac bench
+- The ladder solver missed the ac bench by 0.0100 dB at tt (code 1) and 0.0224 dB at slow (code 0)
+  in the passband, and by 0.0002 dB at fast (code 3, every trim switch open). Current balance at
+  each ladder node, taken with the arms run's own node voltages, left the same 7 fF at every node
+  that has a closed trim switch on it. A closed tgate driven from its first terminal loads it
+  with 24.5 fF, driven from its second with 19.2 fF (lone tgate at tt), because the MOS
+  capacitances are not reciprocal, and the solver had put the first figure at both ends.
+- The lone switches are now driven from each end in turn and each end of a segment's switch
+  carries its own load: 0.0021, 0.0003 and 0.0002 dB at tt, slow and fast (make predistort on the
+  ladder of commit e01bfa3).
