@@ -8,12 +8,13 @@ set rt {2 1.187e6 4 1.246e6 6 1.394e6 8 1.001e6}
 set cn {2 54.77 4 49.80 6 55.14 8 44.72}
 
 # resistor in series with each node capacitor, a zero near the loop's crossover
-set rz 40.0e3
+set rz {2 40.0e3 4 40.0e3 6 40.0e3 8 40.0e3}
+
+# feed-forward capacitor from the node to vi, side of its square in um; 0 leaves it out
+set cff {2 0 4 0 6 0 8 0}
 
 # lead-lag at taa2's input: r1 from vd with c1 across it, r2 to vrf
-set r1 2.0e6
-set r2 8.0e6
-set c1_um 100.0
+set lead {2 {2.0e6 8.0e6 100.0} 4 {2.0e6 8.0e6 100.0} 6 {2.0e6 8.0e6 100.0} 8 {2.0e6 8.0e6 100.0}}
 
 # the kit's 0p35 body: 7376 ohm per um of l - 0.059, plus 224 ohm of heads
 proc length {ohms} {
@@ -22,8 +23,7 @@ proc length {ohms} {
 
 # rf in parallel with r1 + r2, divided by r2 / (r1 + r2), gives rt; all three carry the
 # trim, so rt scales with the code
-proc rf_for {rt} {
-    global r1 r2
+proc rf_for {rt r1 r2} {
     set chain [expr {$r1 + $r2}]
     set par [expr {$rt * $chain / $r2}]
     expr {$par * $chain / ($chain - $par)}
@@ -57,7 +57,8 @@ proc lone_part {name a b ohms} {
 }
 
 foreach {n value} $rt {
-    set rf [rf_for $value]
+    lassign [dict get $lead $n] r1 r2 c1_um
+    set rf [rf_for $value $r1 $r2]
     puts $lone "vrf$n rfp$n 0 0.1"
     puts $lone [lone_part xrfa$n rfp$n rfm$n [expr {0.88 * $rf - $ron}]]
     puts $lone [lone_part xrfb$n rfm$n 0 [expr {0.12 * $rf}]]
@@ -77,18 +78,27 @@ foreach {n value} $rt {
     puts $fh "* rf = [format %.1f [expr {$rf / 1e3}]] kohm at code 1 for rt = [format %.1f [expr {$value / 1e3}]] kohm, trim segments and switches at the vrf end"
     puts $fh [trimmed {xrf0 xrf1 xrf2 xsw1 xsw2} {vd r1 r2 vrf} $rf]
     puts $fh ""
-    puts $fh "* lead-lag into taa2, zero at 4 kHz and pole at 5 kHz: its lead offsets the taas' lag in"
-    puts $fh "* the passband, and its high-frequency gain of 1.25 is what the node capacitor can hold."
+    set c1 [expr {2e-15 * $c1_um * $c1_um}]
+    set zero [expr {1.0 / (2 * 3.14159265 * $r1 * $c1)}]
+    set pole [expr {1.0 / (2 * 3.14159265 * $r1 * $r2 / ($r1 + $r2) * $c1)}]
+    puts $fh "* lead-lag into taa2, zero at [format %.2f [expr {$zero / 1e3}]] kHz and pole at [format %.2f [expr {$pole / 1e3}]] kHz: its lead offsets the"
+    puts $fh "* taas' lag, and its high-frequency gain of [format %.2f [expr {($r1 + $r2) / $r2}]] is what the node capacitor can hold."
     puts $fh "* both resistors carry the trim, so the zero and pole move with rf. r1's segments sit at"
     puts $fh "* vi, which swings 0.8 times vd in the band; above the zero c1 ties vi to vd, so the loop"
     puts $fh "* sees the switches alike at either end. r2's sit at the quiet vrf end"
     puts $fh [trimmed {xlr1 xlr1a xlr1b xsw3 xsw4} {vd la1 la2 vi} $r1]
     puts $fh "xlc1 vd vi sky130_fd_pr__cap_mim_m3_1 w=$c1_um l=$c1_um"
     puts $fh [trimmed {xlr2 xlr2a xlr2b xsw5 xsw6} {vi lb1 lb2 vrf} $r2]
+    set ff [dict get $cff $n]
+    if {$ff > 0} {
+        puts $fh ""
+        puts $fh "* feed-forward around taa1: above the vd pole the node reaches vi through this capacitor"
+        puts $fh "xcff vi sense sky130_fd_pr__cap_mim_m3_1 w=$ff l=$ff"
+    }
     puts $fh ""
     set side [dict get $cn $n]
     puts $fh "* node capacitance that holds the fdnr loop stable, [format %.1f [expr {2e-3 * $side * $side}]] pF to avss"
-    puts $fh "xrz drive nz avss sky130_fd_pr__res_xhigh_po_0p35 l=[length $rz]"
+    puts $fh "xrz drive nz avss sky130_fd_pr__res_xhigh_po_0p35 l=[length [dict get $rz $n]]"
     puts $fh "xcn nz avss sky130_fd_pr__cap_mim_m3_1 w=$side l=$side"
     puts $fh ".ends fdnr$n"
     close $fh
