@@ -82,13 +82,18 @@ xpb1 vcn ib pb1 avdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.
 xrpb1 avdd pb1 avss sky130_fd_pr__res_xhigh_po_0p35 l=422
 xnc vcn vcn kd avss sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=1 ad=0.46 as=0.46 pd=3.78 ps=3.78
 xkd kd kd avss avss sky130_fd_pr__nfet_g5v0d10v5 w=8.4 l=4 ad=2.44 as=2.44 pd=17.38 ps=17.38
+* the pmos cascode bias is a cascoded copy of ib, so its drop across xrpd and xrco follows
+* the follower sources' and the output mirrors' own drops over the corners. A vgs over a
+* resistor, as before, gave a near-constant current, which left vcp and vco 0.4 V too low
+* at slow, -40 C (xpc1 16 mV, xoc2 19 mV) and too high at fast, 85 C (xu2 70 mV)
 xnd vco vcn nd avss sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=1 ad=0.46 as=0.46 pd=3.78 ps=3.78
-xrnd nd avss avss sky130_fd_pr__res_xhigh_po_0p35 l=962
+xkn nd kd avss avss sky130_fd_pr__nfet_g5v0d10v5 w=8.4 l=4 ad=2.44 as=2.44 pd=17.38 ps=17.38
 xpd vcp vcp pd pd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* the output-side pmos cascodes take their gate 0.3 V lower, since on vcp itself the pmos
+* xrpd splits the follower sources' stack evenly between xps1 and xpc1 at slow and fast; the
+* output-side pmos cascodes take their gate lower by xrco, since on vcp itself the pmos
 * diode and its copy went into triode at fast and ym fell by 8 %
-xrco vcp vco avss sky130_fd_pr__res_xhigh_po_0p35 l=425
-xrpd avdd pd avss sky130_fd_pr__res_xhigh_po_0p35 l=867
+xrco vcp vco avss sky130_fd_pr__res_xhigh_po_0p35 l=383
+xrpd avdd pd avss sky130_fd_pr__res_xhigh_po_0p35 l=897
 * sink gates through a lag network: 4.4 mohm in series, then 11 mohm and 1.15 pF to avss (pole
 * 9 kHz, zero 12.6 kHz). Below the pole the sinks copy the followers in full; above the zero
 * they copy 71 %, flat, so the cancellation loop keeps its phase and ym peaks at 1.05 times

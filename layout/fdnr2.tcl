@@ -59,9 +59,8 @@ set taa_rows {
             oc2 4 1 out vco o2 o2
         }
         res avss {
-            rpd 867 avdd pd
-            rnd 962 nd avss
-            rco 425 vcp vco
+            rpd 897 avdd pd
+            rco 383 vcp vco
         }
     }
     {
@@ -104,6 +103,7 @@ set taa_rows {
             oc1 4 1 out vcn o1 avss
             nc 1.6 1 vcn vcn kd avss
             nd 1.6 1 vco vcn nd avss
+            kn 8.4 4 nd kd avss avss
             kd 8.4 4 kd kd avss avss
             ka1 0.42 4 a1 kd avss avss
             ka2 0.42 4 a2 kd avss avss
