@@ -39,7 +39,7 @@ vr140 r140 0 1
 * thermal noise of the tapped resistors, which the kit leaves silent; each tap is a bench
 * resistor in parallel with a kit resistor and a vccs of -1/R across the same nets
 * the kit model's resistance of each tapped resistor at this length and width
-.param r_pb=4.514e+06 r_ps1=1.504e+06 r_ps2=1.504e+06 r_d1=1.032e+06 r_k1=1.032e+06 r_d2=1.032e+06 r_k2=1.032e+06 r_k3=1.032e+06 r_u2=1.667e+06 r_o2=1.667e+06 r_o1=1.032e+06 r_pb1=4.514e+06 r_nd=7.095e+06 r_pd=7.745e+06
+.param r_pb=4.514e+06 r_ps1=1.504e+06 r_ps2=1.504e+06 r_d1=9.291e+05 r_k1=9.291e+05 r_d2=9.291e+05 r_k2=9.291e+05 r_k3=9.291e+05 r_u2=1.667e+06 r_o2=1.667e+06 r_o1=9.291e+05 r_pb1=4.514e+06 r_pd=6.616e+06
 rt_pb avdd xdut.pb {r_pb}
 gt_pb avdd xdut.pb avdd xdut.pb {-1/r_pb}
 rt_ps1 avdd xdut.ps1 {r_ps1}
@@ -64,8 +64,6 @@ rt_o1 xdut.jo1 0 {r_o1}
 gt_o1 xdut.jo1 0 xdut.jo1 0 {-1/r_o1}
 rt_pb1 avdd xdut.pb1 {r_pb1}
 gt_pb1 avdd xdut.pb1 avdd xdut.pb1 {-1/r_pb1}
-rt_nd xdut.nd 0 {r_nd}
-gt_nd xdut.nd 0 xdut.nd 0 {-1/r_nd}
 rt_pd avdd xdut.pd {r_pd}
 gt_pd avdd xdut.pd avdd xdut.pd {-1/r_pd}
 
@@ -91,7 +89,7 @@ if (x1 > v(avdd)) | (x1 < 0) | (ifollow_na < 50) | (ifollow_na > 1000)
   quit 1
 end
 set k1op = $&v(xdut.k1)
-let gd1 = -1/1.032e6
+let gd1 = -1/9.291e5
 set gd1 = $&gd1
 
 * the noise taps must load nothing while they are balanced, and must reach the net that they name
@@ -143,7 +141,7 @@ foreach case 1 2 3 4
       set worst = $dev
     end
   end
-  foreach dev n1 n2 d1 k1 d2 k2 k3 kc3 o1 oc1 nc nd kd ka1 ka2
+  foreach dev n1 n2 d1 k1 d2 k2 k3 kc3 o1 oc1 nc nd kd kn ka1 ka2
     set ndev = m.xdut.x{$dev}.msky130_fd_pr__nfet_g5v0d10v5
     let m = @{$ndev}[vds] - abs(@{$ndev}[vdsat])
     if m < $margin

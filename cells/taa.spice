@@ -36,26 +36,27 @@ xka2 a2 kd avss avss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=
 * degeneration capacitor
 xcs x1 x2 sky130_fd_pr__cap_mim_m3_1 w=109.5 l=109.5
 
-* nmos mirrors, 0.3 V of degeneration so the sinks keep their margin at the low end of the input
-* range; 32 um2 each, because their flicker noise led the output noise at 8 um2; 1.5 pF across
+* nmos mirrors, 0.27 V of degeneration: the sinks xk1 and xk2 set the low end of the input range
+* at slow, and half the degeneration raised the output noise by 160 uVrms. 32 um2 each, because
+* their flicker noise led the output noise at 8 um2, and larger gates slowed the fdnr loops; 1.5 pF across
 * each signal-path degeneration resistor bypasses it above about 100 kHz, which speeds the
 * mirrors up for the fdnr loop and leaves the audio-band noise as it was
 xd1 p1 p1 k1 avss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrd1 k1 avss avss sky130_fd_pr__res_xhigh_po_1p41 l=698.9
+xrd1 k1 avss avss sky130_fd_pr__res_xhigh_po_1p41 l=629.0
 xbd1 k1 avss sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
 xk1 a1 g1 j1 avss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrk1 j1 avss avss sky130_fd_pr__res_xhigh_po_1p41 l=698.9
+xrk1 j1 avss avss sky130_fd_pr__res_xhigh_po_1p41 l=629.0
 xd2 p2 p2 k2 avss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrd2 k2 avss avss sky130_fd_pr__res_xhigh_po_1p41 l=698.9
+xrd2 k2 avss avss sky130_fd_pr__res_xhigh_po_1p41 l=629.0
 xbd2 k2 avss sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
 xk2 a2 g2 j2 avss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrk2 j2 avss avss sky130_fd_pr__res_xhigh_po_1p41 l=698.9
+xrk2 j2 avss avss sky130_fd_pr__res_xhigh_po_1p41 l=629.0
 
 * inn side copy, cascoded like the output sink so that both nmos copies see the same drain
 * voltage; the follower drains stay at avdd, because a moving drain under the gate's overlap
 * makes the input look like a negative capacitance
 xk3 w3 p2 j3 avss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrk3 j3 avss avss sky130_fd_pr__res_xhigh_po_1p41 l=698.9
+xrk3 j3 avss avss sky130_fd_pr__res_xhigh_po_1p41 l=629.0
 xbk3 j3 avss sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
 xkc3 u2 vcn w3 avss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -73,7 +74,7 @@ xro2 avdd qo2 avss sky130_fd_pr__res_xhigh_po_1p41 l=1128.4
 xbo2 avdd qo2 sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
 xoc2 out vco o2 o2 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xo1 o1 p1 jo1 avss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xro1 jo1 avss avss sky130_fd_pr__res_xhigh_po_1p41 l=698.9
+xro1 jo1 avss avss sky130_fd_pr__res_xhigh_po_1p41 l=629.0
 xbo1 jo1 avss sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
 xoc1 out vcn o1 avss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

@@ -20,18 +20,18 @@ set taa_rows {
     }
     {
         res_1p41 avss {
-            ro1a 349.45 jo1 jo1_mid
-            rk1a 349.45 j1 j1_mid
-            rd1a 349.45 k1 k1_mid
-            rd2a 349.45 k2 k2_mid
-            rk2a 349.45 j2 j2_mid
-            rk3a 349.45 j3 j3_mid
-            rk3b 349.45 j3_mid avss
-            rk2b 349.45 j2_mid avss
-            rd2b 349.45 k2_mid avss
-            rd1b 349.45 k1_mid avss
-            rk1b 349.45 j1_mid avss
-            ro1b 349.45 jo1_mid avss
+            ro1a 314.5 jo1 jo1_mid
+            rk1a 314.5 j1 j1_mid
+            rd1a 314.5 k1 k1_mid
+            rd2a 314.5 k2 k2_mid
+            rk2a 314.5 j2 j2_mid
+            rk3a 314.5 j3 j3_mid
+            rk3b 314.5 j3_mid avss
+            rk2b 314.5 j2_mid avss
+            rd2b 314.5 k2_mid avss
+            rd1b 314.5 k1_mid avss
+            rk1b 314.5 j1_mid avss
+            ro1b 314.5 jo1_mid avss
         }
     }
     {

@@ -254,6 +254,26 @@ lower-impedance side, are the next layout step.
 - With xrpb1 left at 0.45 V while xpb moved to 0.31 V, the cascode bias current fell and the
   output cascode xoc2 read 30 mV at slow: every resistor on the ib gate moves together.
 
+## TAA headroom over the wider input range
+- Over mid-supply plus and minus 0.45 V the taa bench read 15.8 mV at slow, with the follower
+  sources' cascodes xpc1 and xpc2 at the top of the range (xoc2 19 mV), and 70 mV at fast, where
+  xu2 and xo2 kept 70 mV. The pmos cascode bias branch ran on a vgs over xrnd, about 100 nA at
+  slow and 107 nA at fast, while the drops that vcp and vco must follow scale with ib (68 to
+  140 nA), so vcp and vco sat too low at slow and too high at fast.
+- Shortening xrpd from 867 to 760 um raised the top margin at slow to 102 mV, but xu2 and xo2
+  fell to -1 mV at fast and xps1 and xps2 to 19 mV. No fixed split of xrpd and xrco fits both
+  ends of the corners with that bias current.
+- The branch now carries a cascoded copy of ib (xnd over xkn, a copy of xkd), with xrpd at
+  897 um and xrco at 383 um. The top devices keep 197 mV or more at slow and fast, and the
+  sinks xk1 and xk2 at the low end of the range became the limit: 43.8 mV at slow.
+- Halving the nmos mirrors' degeneration gave the sinks 162 mV at slow, but the output noise at
+  tt rose from 279.5 to 442.6 uVrms (noise bench). 0.8 of it on mirrors of 1.5 times the area
+  (12/4) held the noise at 288.6 uVrms, but the larger gates cost the fdnr loops 2.6 to 5.5
+  degrees and 1.3 to 1.8 dB at tt, and at fast D4 fell to 36.8 degrees and 8.7 dB.
+- The mirrors keep 8/4 and carry 0.9 of their former degeneration (629 um): 191.3, 67.1 and
+  213.3 mV at tt, slow and fast (taa bench, schematic), and 298.9 uVrms at tt against 279.5
+  (noise bench, drawn fdnr2), inside the 20 uVrms that a change may cost without mirror area.
+
 ## Layout script
 - Writing the TAA's GDS before fdnr2's in one Magic session left the resistors without their
   implant layers in the second file, so LVS saw res_generic_po and KLayout reported urpm.1a. Only
