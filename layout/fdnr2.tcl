@@ -20,18 +20,18 @@ set taa_rows {
     }
     {
         res_1p41 avss {
-            ro1a 349.45 jo1 jo1_mid
-            rk1a 349.45 j1 j1_mid
-            rd1a 349.45 k1 k1_mid
-            rd2a 349.45 k2 k2_mid
-            rk2a 349.45 j2 j2_mid
-            rk3a 349.45 j3 j3_mid
-            rk3b 349.45 j3_mid avss
-            rk2b 349.45 j2_mid avss
-            rd2b 349.45 k2_mid avss
-            rd1b 349.45 k1_mid avss
-            rk1b 349.45 j1_mid avss
-            ro1b 349.45 jo1_mid avss
+            ro1a 314.5 jo1 jo1_mid
+            rk1a 314.5 j1 j1_mid
+            rd1a 314.5 k1 k1_mid
+            rd2a 314.5 k2 k2_mid
+            rk2a 314.5 j2 j2_mid
+            rk3a 314.5 j3 j3_mid
+            rk3b 314.5 j3_mid avss
+            rk2b 314.5 j2_mid avss
+            rd2b 314.5 k2_mid avss
+            rd1b 314.5 k1_mid avss
+            rk1b 314.5 j1_mid avss
+            ro1b 314.5 jo1_mid avss
         }
     }
     {
@@ -59,9 +59,8 @@ set taa_rows {
             oc2 4 1 out vco o2 o2
         }
         res avss {
-            rpd 867 avdd pd
-            rnd 962 nd avss
-            rco 425 vcp vco
+            rpd 897 avdd pd
+            rco 383 vcp vco
         }
     }
     {
@@ -104,6 +103,7 @@ set taa_rows {
             oc1 4 1 out vcn o1 avss
             nc 1.6 1 vcn vcn kd avss
             nd 1.6 1 vco vcn nd avss
+            kn 8.4 4 nd kd avss avss
             kd 8.4 4 kd kd avss avss
             ka1 0.42 4 a1 kd avss avss
             ka2 0.42 4 a2 kd avss avss
