@@ -36,6 +36,10 @@ set stop_min 72.0
 set f3db_window {2900.0 3100.0}
 set gain_window {-6.8 -5.2}
 set match_max 0.01
+# the terminations in whole capacitor units, inside the area that the plan gives them (today's
+# 6 and 3 units): an unbounded fit trades the passband for a cin of 70 units and an ra of 0.7
+# mohm, which is area and offset that the part cannot spend
+set units_bound {cin {2 8} cout {1 6}}
 
 # lone kit devices beside the ladder: two resistor lengths, a switch and a capacitor unit
 set long_um 1000.0
@@ -522,7 +526,14 @@ proc thinned {model} {
 # element values from the fit's vector: log resistances and capacitances, gain in dB; ra and
 # rb follow from the dc gain and ra cin = rb cout
 proc fitted_values {x} {
-    lassign $x rl1 rl3 rl5 rl7 rl2 rl4 rl6 cin cout gain_db
+    if {[info exists ::fixed_units]} {
+        lassign $x rl1 rl3 rl5 rl7 rl2 rl4 rl6 gain_db
+        lassign $::fixed_units cin cout
+        set cin [expr {log($cin * $::unit_tt * 1e12)}]
+        set cout [expr {log($cout * $::unit_tt * 1e12)}]
+    } else {
+        lassign $x rl1 rl3 rl5 rl7 rl2 rl4 rl6 cin cout gain_db
+    }
     foreach name {rl1 rl3 rl5 rl7 rl2 rl4 rl6} {
         set $name [expr {exp([set $name])}]
     }
@@ -557,6 +568,11 @@ proc cost {args} {
     }
     set worst 0.0
     set penalty 0.0
+    foreach name {cin cout} {
+        lassign [dict get $::units_bound $name] low high
+        set units [expr {[dict get $values $name] / $::unit_tt}]
+        set penalty [expr {$penalty + max(0.0, $low - $units) + max(0.0, $units - $high)}]
+    }
     foreach corner $corners {
         set figures [corner_figures $values $::fit_model($corner)]
         if {$figures eq ""} {
@@ -640,6 +656,29 @@ for {set round 1} {$round <= 6} {incr round} {
     set result [math::optimize::nelderMead cost $x -scale $scale -ftol 1e-5 -maxiter 1200]
     set y [dict get $result y]
     puts [format "predistort: round %d, %.4f after %d evaluations (%s)" $round $y $evaluations [dict get $result status]]
+    set improved [expr {$y < $best - 1e-4}]
+    if {$y < $best} {
+        set best $y
+        set x [dict get $result x]
+    }
+    if {!$improved} break
+    set scale [lmap s $scale {expr {$s / 2.0}}]
+}
+
+# then the terminations rounded to whole units, and the rest fitted again around them
+set continuous [fitted_values $x]
+set fixed_units [lmap name {cin cout} {
+    lassign [dict get $units_bound $name] low high
+    expr {min($high, max($low, round([dict get $continuous $name] / $unit_tt)))}
+}]
+set x [lreplace $x 7 8]
+set scale [list 0.02 0.02 0.02 0.02 0.02 0.02 0.02 0.1]
+set best [cost {*}$x]
+puts [format "predistort: terminations at %d and %d units, %.4f" {*}$fixed_units $best]
+for {set round 1} {$round <= 6} {incr round} {
+    set result [math::optimize::nelderMead cost $x -scale $scale -ftol 1e-5 -maxiter 1200]
+    set y [dict get $result y]
+    puts [format "predistort: whole units, round %d, %.4f after %d evaluations (%s)" $round $y $evaluations [dict get $result status]]
     set improved [expr {$y < $best - 1e-4}]
     if {$y < $best} {
         set best $y
