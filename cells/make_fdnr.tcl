@@ -4,17 +4,23 @@
 # each fdnr's transresistance rt, which sets d = 4 cs^2 rt
 set rt {2 1.187e6 4 1.246e6 6 1.394e6 8 1.001e6}
 
-# node capacitor to avss, side of its square in um (2 fF/um2)
-set cn {2 54.77 4 49.80 6 55.14 8 44.72}
+# node capacitor to avss, side of its square in um (2 fF/um2). the loop's gain margin is set by
+# the taa mirror poles at a few mhz, so the node capacitor, not rz alone, has to pull the
+# crossover down: 7.4 to 9.1 pF at d4 to d8 give 45 degrees and 10 dB at fast. d2's drawn cell
+# adds about 0.5 pF on vi and 0.3 pF on vd, a pole near 200 khz, so d2 takes 20 pF
+set cn {2 100.0 4 60.99 6 67.53 8 67.08}
 
-# resistor in series with each node capacitor, a zero near the loop's crossover
-set rz {2 40.0e3 4 40.0e3 6 40.0e3 8 40.0e3}
+# resistor in series with each node capacitor, a zero near the loop's crossover (d2 about
+# 300 khz, d4 and d6 0.7 to 1 mhz, d8 about 270 khz at fast): more rz buys phase but lifts the
+# gain at the -180 degree point, and at d8 40 kohm left 8 dB in the test connection
+set rz {2 90.0e3 4 20.0e3 6 20.0e3 8 25.0e3}
 
 # feed-forward capacitor from the node to vi, side of its square in um; 0 leaves it out
 set cff {2 0 4 0 6 0 8 0}
 
-# lead-lag at taa2's input: r1 from vd with c1 across it, r2 to vrf
-set lead {2 {2.0e6 8.0e6 100.0} 4 {2.0e6 8.0e6 100.0} 6 {2.0e6 8.0e6 100.0} 8 {2.0e6 8.0e6 100.0}}
+# lead-lag at taa2's input: r1 from vd with c1 across it, r2 to vrf. 3 and 7 mohm (high-frequency
+# gain 1.43) hold the stopband, which less lead (r1 1 or 0.5 mohm) took to 53 and 49.5 db
+set lead {2 {3.0e6 7.0e6 100.0} 4 {3.0e6 7.0e6 100.0} 6 {3.0e6 7.0e6 100.0} 8 {3.0e6 7.0e6 100.0}}
 
 # the kit's 0p35 body: 7376 ohm per um of l - 0.059, plus 224 ohm of heads
 proc length {ohms} {
@@ -98,6 +104,8 @@ foreach {n value} $rt {
     puts $fh ""
     set side [dict get $cn $n]
     puts $fh "* node capacitance that holds the fdnr loop stable, [format %.1f [expr {2e-3 * $side * $side}]] pF to avss"
+    set zero [expr {1.0 / (2 * 3.14159265 * [dict get $rz $n] * 2e-15 * $side * $side)}]
+    puts $fh "* rz puts a zero at [format %.0f [expr {$zero / 1e3}]] khz that adds phase at the loop's crossover"
     puts $fh "xrz drive nz avss sky130_fd_pr__res_xhigh_po_0p35 l=[length [dict get $rz $n]]"
     puts $fh "xcn nz avss sky130_fd_pr__cap_mim_m3_1 w=$side l=$side"
     puts $fh ".ends fdnr$n"

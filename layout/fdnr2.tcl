@@ -136,9 +136,9 @@ set taa_ports {inp inn out ib x1 x2 avdd avss a1 a2}
 set cs_side 109.5
 set fdnr_row {
     rf avss {
-        rf 207.76 28.37 56.72 vd r1 r2 vrf
-        lr1 238.51 32.57 65.10 vd la1 la2 vi
-        lr2 954.35 130.18 260.33 vi lb1 lb2 vrf
+        rf 243.52 33.25 66.47 vd r1 r2 vrf
+        lr1 357.82 48.84 97.64 vd la1 la2 vi
+        lr2 835.04 113.91 227.79 vi lb1 lb2 vrf
     }
     nmos avss {
         sw1n 4 0.5 r1 t0b r2 avss
@@ -163,11 +163,11 @@ set fdnr_row {
         sw6p1 8 0.5 lb2 t1 vrf avdd
     }
     res avss {
-        rz 5.45 drive nz
+        rz 12.23 drive nz
     }
     mim {} {
         lc1 100 100 4 4 vd vi
-        cn 54.77 54.77 2 2 nz avss
+        cn 100.0 100.0 4 4 nz avss
     }
 }
 set taa1_nets {inp sense inn vmid out vd ib ib1 x1 x1a x2 x2a avdd avdd avss avss a1 a11 a2 a12}
