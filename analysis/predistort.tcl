@@ -389,6 +389,17 @@ proc complex_at {vector index} {
 }
 
 # the corner's solver model from its run
+# an fdnr cell's node capacitor from its netlist, 2 fF/um2
+proc node_capacitor {k} {
+    set path cells/fdnr$k.spice
+    foreach words [statements [read_text $path]] {
+        if {[lindex $words 0] eq "xcn"} {
+            return [expr {2e-15 * [number [parameter $words w]] * [number [parameter $words l]]}]
+        }
+    }
+    error "predistort: no node capacitor xcn in $path"
+}
+
 proc corner_model {corner top} {
     global long_um short_um
     set folder [run_folder arms $corner]
@@ -472,12 +483,16 @@ proc corner_model {corner top} {
     set h [ladder::quotient [dict get $v out] [dict get $v buffer_v]]
     set buffer [dict create y_re [dict get $y re] y_im [dict get $y im] h_re [dict get $h re] h_im [dict get $h im]]
 
-    # each arm near its 1/(s^2 D) at 1 kHz, and the buffer a follower
+    # each arm near its nominal D beside its node capacitor at 1 kHz, 1/(-w^2 D + j w cn) (rz is
+    # a hundredth of cn's reactance there), and the buffer a follower
     foreach k {2 4 6 8} d $::trim::nominal_d {
         lassign [complex_at [dict get $arms $k] $index] zr zi
-        set ideal [expr {-1.0 / ($omega * $omega * $d)}]
+        set cn [node_capacitor $k]
+        set gr [expr {-$omega * $omega * $d}]
+        set gi [expr {$omega * $cn}]
+        set ideal [expr {$gr / ($gr * $gr + $gi * $gi)}]
         if {$zr / $ideal < 0.5 || $zr / $ideal > 2.0} {
-            error "predistort: arm $k at $corner reads [format %.4g $zr] ohm at 1 kHz against [format %.4g $ideal] for its nominal D"
+            error "predistort: arm $k at $corner reads [format %.4g $zr] ohm at 1 kHz against [format %.4g $ideal] for its nominal D beside [format %.3g $cn] F"
         }
     }
     lassign [complex_at $h $index] hr hi
