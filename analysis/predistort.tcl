@@ -1,5 +1,7 @@
 # predistortion of the passive ladder, run from the project's root by make predistort;
-# --reuse fits again on the last runs' data
+# --reuse fits again on the last runs' data, --runs DIR takes another runs folder, --units CIN
+# COUT sets the terminations' largest sizes in capacitor units for a study, and --values PATH
+# writes the record elsewhere
 lappend auto_path [file join [file dirname [info script]] .. tcl]
 package require measure
 package require ladder
@@ -9,12 +11,27 @@ package require trim
 set started [clock milliseconds]
 set reuse 0
 set build build/predistort
+set values_path analysis/predistort_values.txt
+set units_max {8 6}
 set arguments $argv
 while {[llength $arguments]} {
     set arguments [lassign $arguments option]
     switch -- $option {
         --reuse {
             set reuse 1
+        }
+        --units {
+            set arguments [lassign $arguments cin_max cout_max]
+            if {![string is double -strict $cin_max] || ![string is double -strict $cout_max]} {
+                error "predistort: --units needs two numbers"
+            }
+            set units_max [list $cin_max $cout_max]
+        }
+        --values {
+            set arguments [lassign $arguments values_path]
+            if {$values_path eq ""} {
+                error "predistort: --values needs a path"
+            }
         }
         --runs {
             set arguments [lassign $arguments build]
@@ -23,13 +40,12 @@ while {[llength $arguments]} {
             }
         }
         default {
-            error "predistort: unknown argument $option (--reuse, --runs DIR)"
+            error "predistort: unknown argument $option (--reuse, --runs DIR, --units CIN COUT, --values PATH)"
         }
     }
 }
 set corners {tt slow fast}
 set top_path cells/yucladderfilter.spice
-set values_path analysis/predistort_values.txt
 
 # fit targets
 set stop_min 72.0
@@ -39,7 +55,7 @@ set match_max 0.01
 # the terminations in whole capacitor units, inside the area that the plan gives them (today's
 # 6 and 3 units): an unbounded fit trades the passband for a cin of 70 units and an ra of 0.7
 # mohm, which is area and offset that the part cannot spend
-set units_bound {cin {2 8} cout {1 6}}
+set units_bound [dict create cin [list 2 [lindex $units_max 0]] cout [list 1 [lindex $units_max 1]]]
 
 # lone kit devices beside the ladder: two resistor lengths, a switch and a capacitor unit
 set long_um 1000.0
@@ -722,6 +738,7 @@ foreach corner $corners {
 append text [format "time: %.0f s simulating, %.0f s fitting, %d solver evaluations%s\n" \
     [expr {($simulated - $started) / 1000.0}] [expr {($finished - $simulated) / 1000.0}] $evaluations \
     [expr {$reuse ? " (runs reused from an earlier make predistort)" : ""}]]
+append text [format "terminations: cin 2 to %s and cout 1 to %s capacitor units\n" {*}$units_max]
 append text [format "probed deck against the ac bench over the sweep: %s\n" [join [lmap corner $corners {format "%s %.5f dB" $corner $probe($corner)}] ", "]]
 append text [format "solver against the ac bench, 20 Hz to f-3dB: %s\n" [join [lmap corner $corners {format "%s %.4f dB" $corner $match($corner)}] ", "]]
 append text "\nvalues (rtrim r in ohm at code 1, terminations in pF at tt)\n"
