@@ -1,6 +1,7 @@
 # predistortion of the passive ladder, run from the project's root by make predistort;
 # --reuse fits again on the last runs' data, --runs DIR takes another runs folder, --units CIN
-# COUT sets the terminations' largest sizes in capacitor units for a study, and --values PATH
+# COUT sets the terminations' largest sizes in capacitor units for a study, --stop DB the
+# solver's least stopband, and --values PATH
 # writes the record elsewhere
 lappend auto_path [file join [file dirname [info script]] .. tcl]
 package require measure
@@ -12,7 +13,9 @@ set started [clock milliseconds]
 set reuse 0
 set build build/predistort
 set values_path analysis/predistort_values.txt
-set units_max {8 6}
+# the input termination up to 40 units: within 8 units the best fit left 1.9 dB of ripple, and
+# the ripple falls to the row's 1 dB only past 16 (doc/failures.md)
+set units_max {40 20}
 set arguments $argv
 while {[llength $arguments]} {
     set arguments [lassign $arguments option]
@@ -27,6 +30,12 @@ while {[llength $arguments]} {
             }
             set units_max [list $cin_max $cout_max]
         }
+        --stop {
+            set arguments [lassign $arguments stop_arg]
+            if {![string is double -strict $stop_arg]} {
+                error "predistort: --stop needs a number"
+            }
+        }
         --values {
             set arguments [lassign $arguments values_path]
             if {$values_path eq ""} {
@@ -40,7 +49,7 @@ while {[llength $arguments]} {
             }
         }
         default {
-            error "predistort: unknown argument $option (--reuse, --runs DIR, --units CIN COUT, --values PATH)"
+            error "predistort: unknown argument $option (--reuse, --runs DIR, --units CIN COUT, --stop DB, --values PATH)"
         }
     }
 }
@@ -48,7 +57,13 @@ set corners {tt slow fast}
 set top_path cells/yucladderfilter.spice
 
 # fit targets
-set stop_min 72.0
+# the solver's stopband near the nulls differs from the transistors' by up to 5 dB either way,
+# since there the arms are not one-ports (vmid and vrf carry signal); 75 dB in the solver held
+# 71.4 dB or more on transistors where 72 dB held only 67.7 (doc/failures.md)
+set stop_min 75.0
+if {[info exists stop_arg]} {
+    set stop_min $stop_arg
+}
 set f3db_window {2900.0 3100.0}
 set gain_window {-6.8 -5.2}
 set match_max 0.01
@@ -738,7 +753,7 @@ foreach corner $corners {
 append text [format "time: %.0f s simulating, %.0f s fitting, %d solver evaluations%s\n" \
     [expr {($simulated - $started) / 1000.0}] [expr {($finished - $simulated) / 1000.0}] $evaluations \
     [expr {$reuse ? " (runs reused from an earlier make predistort)" : ""}]]
-append text [format "terminations: cin 2 to %s and cout 1 to %s capacitor units\n" {*}$units_max]
+append text [format "terminations: cin 2 to %s and cout 1 to %s capacitor units; solver stopband at least %s dB\n" {*}$units_max $stop_min]
 append text [format "probed deck against the ac bench over the sweep: %s\n" [join [lmap corner $corners {format "%s %.5f dB" $corner $probe($corner)}] ", "]]
 append text [format "solver against the ac bench, 20 Hz to f-3dB: %s\n" [join [lmap corner $corners {format "%s %.4f dB" $corner $match($corner)}] ", "]]
 append text "\nvalues (rtrim r in ohm at code 1, terminations in pF at tt)\n"
