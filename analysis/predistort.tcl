@@ -776,6 +776,6 @@ foreach corner $corners {
     }
     append text "$row\n"
 }
-append text "\nstopband from the solver is pessimistic near the nulls; judge it on transistors\n"
+append text "\nstopband from the solver differs from the transistors' by up to 5 dB either way near the nulls; judge it on transistors\n"
 write_text $values_path $text
 puts $text
