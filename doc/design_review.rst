@@ -7,7 +7,9 @@ its severity, the fix taken and the bench or run that covers it. Cases R1 to R11
 review and were fixed in the plan before any circuit was drawn. Cases S1 to S4 came from a second
 reading of the plan and were checked against the first transistor netlist. Cases R12 to R20 came
 from a review of the first transistor netlist, and R21 to R25 from a review of the revised FDNR
-plan.
+plan. R26 to R33 came from a review of the netlist with the drawn D2, and R34 to R38 from a review
+of the plan that answered them, by reading and arithmetic. R26, R32, R36 and R37 are open: their
+fix is planned and not yet built, and the rows that they touch are judged without it.
 
 .. list-table::
    :header-rows: 1
@@ -181,3 +183,68 @@ plan.
      - degrades ripple at the corners
      - The NMOS followers sit at an inversion coefficient near 0.03; the PMOS followers at 4/1 sit at 0.18 to 0.22, not met, because wider ones over-cancelled and made the loops oscillate; gm times Rb moves 1 % over the corners
      - bias bench
+   * - R26
+     - The corners simulate res_xhigh_po without its body coefficient: a lone resistor reads the res corners alone, where the kit's model card gives 1.110 and 0.924 of the 27 C value at -40 and 85 C. A slow part near 2.2 kHz in silicon would sit below 2.3 kHz, and a part trimmed at 27 C moves about 11 % down cold and 9 % up hot
+     - blocks f3db at slow in silicon
+     - Open. Planned: a trim of a fixed 0.72 R and four binary segments; the ac bench picks the code at 27 C and runs at the corner's temperature with every res_xhigh_po body lengthened by the coefficient; trim target 3.0 kHz at 27 C, window 2.58 to 3.57 kHz. Today the predistortion centres f-3dB at tt on 2.9 to 3.1 kHz
+     - not yet covered; the f3db row is judged without the coefficient
+   * - R27
+     - The drawn D2 carried no follower well junctions, so its margins were optimistic
+     - blocks fdnr2_pm in silicon
+     - The follower wells are pins of every FDNR cell, labelled as ports in layout/fdnr2.tcl, and the top cell places cells/wells.spice beside each FDNR instance, schematic and extraction alike
+     - signoff/fdnr.toml (DRC and LVS of fdnr2 with its well ports); fdnr2_pm and fdnr2_pm_test on the extraction
+   * - R28
+     - The -180 degree point of D4 and D6 was 1.5 times their crossover, 3.2 to 4.6 dB of gain margin, D8's phase passed -180 degrees at 38 kHz with gain above unity, and no gain margin was printed
+     - blocks stability rows
+     - The loop bench prints every unity crossing's phase margin and every -180 degree point's gain margin from 20 kHz up, in both connections, with the excess above unity as the margin of a conditionally stable loop; fdnrN_gm and fdnrN_gm_test rows at 10 dB. Three recorded attempts at the compensation (doc/failures.md); the third, lead-lag 3 and 7 Mohm and larger node capacitors behind Rz, is the design
+     - loop rows at every corner; tests/measure.test (loops-* cases: the ideal ladder's loop, a two-pole loop, conditionally stable loops above and below unity, two crossings in both orders, missing and garbled files)
+   * - R29
+     - The TAA's transadmittance peaked at 1.56 times 2 s Cs near 20 kHz from the 59 kHz cancellation loop, and its input capacitance dipped to -26 fF, with no row reading either
+     - degrades stopband and loop margin
+     - The sink gates are driven through a lag network instead of a 59 kHz low-pass: the peak is 1.06. cin_min_ff stays printed
+     - taa_ym_peak row (1.1 at most) at every corner; taa bench
+   * - R30
+     - Untrimmed offset was plus or minus 357 mV at 3 sigma: each TAA2's side-current mismatch into RA and RB in parallel, which the FDNR nodes carry too
+     - degrades range and offset
+     - RA and RB set by the DC gain with RA Cin = RB Cout in the predistortion fit (R38). TAA2's side-current matching was not improved: mirrors of 1.5 times the area cost D4 8.7 dB of gain margin at fast (doc/failures.md, TAA headroom). The TAA bench's range is mid-supply plus and minus 0.45 V
+     - offset_mismatch printed under mismatch; taa_headroom
+   * - R31
+     - The step bench's ring row passed a dead or railed output, and a 5 us step could not excite MHz loops
+     - blocks the ring row
+     - The step bench prints its settled gain, held by step_gain inside -7 to -5 dB; the loop bench's ring is taken on the FDNR nodes and vd after a 20 ns edge
+     - step_gain and fdnr_ring rows; the buffer_tail_gate fault must fail step_gain
+   * - R32
+     - layout/fdnr2.tcl interleaves the two TAAs' Cs in one array (a b b a a b b a): 44 fF between the TAAs' degeneration nodes, 35 fF from drive to vi, and TAA2's bottom plate on x2, which follows vi
+     - degrades fdnr2_pm
+     - Open. Planned: blocks a a, b b b b, a a with grounded dummies and an avss shield at each boundary, each bottom plate on its quieter node, the coupling printed. Today D2's node capacitor is 20 pF behind 90 kohm to hold its margin with the drawn wiring
+     - not yet covered; fdnr2_pm on today's extraction
+   * - R33
+     - The TAA's headroom at the crossings was spent on the follower sinks' degeneration, and their cascodes were not in the margin list
+     - degrades margin at a crossing
+     - The pmos cascode bias from a cascoded copy of ib, the nmos mirrors at 0.9 of their degeneration (halving it cost 163 uVrms of noise), the sinks' cascodes and xkn in the margin list
+     - taa_headroom at every corner; make crossings (doc/verification.md)
+   * - R34
+     - With ideal FDNRs the loop gain crosses unity near the band edge and the test null with 23 to 45 degrees: the filter's own poles
+     - blocks the loop rows
+     - Margins from 20 kHz up; every crossing and -180 degree point above it counted; the poles below are judged by the ripple and ring rows
+     - tests/measure.test (loops-ideal-ladder passes, loops-passband-pole shows the pole from 1 kHz); loop rows
+   * - R35
+     - Only the ac bench ran at the production code, and the lead-lag resistors carried no trim
+     - blocks noise at fast
+     - ac, thd, noise, loop and step find the corner's production code in their own run (benches/trim_code.tcl, from lone devices and tcl/trim.tcl); the lead-lag resistors carry the trim segments
+     - noise, loop, thd and step rows at every corner, each bench printing trim_code
+   * - R36
+     - The plan read the kit's tc1 term as 5e-7 rs instead of 5e-7 var_mult rsheet, so its 27 C window was about 6 % too narrow at each end
+     - degrades f3db margin and the datasheet
+     - Open. Planned: the coefficient read from the kit's model card at the corner's var_mult, window 2.58 to 3.57 kHz at 27 C
+     - not yet covered; planned: a scaling test against 1.110 at -40 C and an f3db_27c row
+   * - R37
+     - $SIGNOFF_NETLIST carries res_xhigh_po lengths in three forms, so a text scaler written for one form silently skips the others
+     - degrades the temperature figures silently
+     - Open. Planned: each res_xhigh_po in the copy swapped for a wrapper that scales its body length, and a count of the swaps against the devices
+     - not yet covered; planned: a scaling test with plain, expression and extracted lengths
+   * - R38
+     - With the DC gain equal to the passband gain and RA Cin = RB Cout, RA is fixed by the gain and the terminations, and the FDNR node's offset plus its band-edge swing spanned more than the 0.4 V over which headroom was shown
+     - degrades headroom at the crossings
+     - RA and RB follow from the fitted gain and terminations in analysis/predistort.tcl; the TAA's headroom shown over 0.45 V each way
+     - taa_headroom over 0.45 V; offset_mismatch printed; analysis/predistort_values.txt
