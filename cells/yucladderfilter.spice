@@ -3,26 +3,63 @@
 xlt0 ftrim0 t0 t0b vddl avdd avss lshift
 xlt1 ftrim1 t1 t1b vddl avdd avss lshift
 
-* source termination: 1.5 C0 in parallel with RA. The fdnrs' node capacitors take a flat
-* 3 db of the passband, and terminations of 1.5 C0 and 0.75 C0 win it back
+* ladder values from the predistortion fit (make predistort on commit 62713aa, recorded in
+* analysis/predistort_values.txt): the passive ladder refitted to the shunt arms that the fdnrs
+* make, with their node capacitors, rz and lead-lag, measured in place at tt, slow and fast
+* source termination: 40 units (362 pF) in parallel with RA. The fit trades the input termination
+* for ripple: 1.9 dB at 8 units, 0.85 dB at 40 (doc/failures.md)
 xci1 in na sky130_fd_pr__cap_mim_m3_1 w=67.08 l=67.08
 xci2 in na sky130_fd_pr__cap_mim_m3_1 w=67.08 l=67.08
 xci3 in na sky130_fd_pr__cap_mim_m3_1 w=67.08 l=67.08
 xci4 in na sky130_fd_pr__cap_mim_m3_1 w=67.08 l=67.08
 xci5 in na sky130_fd_pr__cap_mim_m3_1 w=67.08 l=67.08
 xci6 in na sky130_fd_pr__cap_mim_m3_1 w=67.08 l=67.08
-xra in na t0 t0b t1 t1b avdd avss rtrim r=29.47e6 rsw=0.95e3
+xci7 in na sky130_fd_pr__cap_mim_m3_1 w=67.08 l=67.08
+xci8 in na sky130_fd_pr__cap_mim_m3_1 w=67.08 l=67.08
+xci9 in na sky130_fd_pr__cap_mim_m3_1 w=67.08 l=67.08
+xci10 in na sky130_fd_pr__cap_mim_m3_1 w=67.08 l=67.08
+xci11 in na sky130_fd_pr__cap_mim_m3_1 w=67.08 l=67.08
+xci12 in na sky130_fd_pr__cap_mim_m3_1 w=67.08 l=67.08
+xci13 in na sky130_fd_pr__cap_mim_m3_1 w=67.08 l=67.08
+xci14 in na sky130_fd_pr__cap_mim_m3_1 w=67.08 l=67.08
+xci15 in na sky130_fd_pr__cap_mim_m3_1 w=67.08 l=67.08
+xci16 in na sky130_fd_pr__cap_mim_m3_1 w=67.08 l=67.08
+xci17 in na sky130_fd_pr__cap_mim_m3_1 w=67.08 l=67.08
+xci18 in na sky130_fd_pr__cap_mim_m3_1 w=67.08 l=67.08
+xci19 in na sky130_fd_pr__cap_mim_m3_1 w=67.08 l=67.08
+xci20 in na sky130_fd_pr__cap_mim_m3_1 w=67.08 l=67.08
+xci21 in na sky130_fd_pr__cap_mim_m3_1 w=67.08 l=67.08
+xci22 in na sky130_fd_pr__cap_mim_m3_1 w=67.08 l=67.08
+xci23 in na sky130_fd_pr__cap_mim_m3_1 w=67.08 l=67.08
+xci24 in na sky130_fd_pr__cap_mim_m3_1 w=67.08 l=67.08
+xci25 in na sky130_fd_pr__cap_mim_m3_1 w=67.08 l=67.08
+xci26 in na sky130_fd_pr__cap_mim_m3_1 w=67.08 l=67.08
+xci27 in na sky130_fd_pr__cap_mim_m3_1 w=67.08 l=67.08
+xci28 in na sky130_fd_pr__cap_mim_m3_1 w=67.08 l=67.08
+xci29 in na sky130_fd_pr__cap_mim_m3_1 w=67.08 l=67.08
+xci30 in na sky130_fd_pr__cap_mim_m3_1 w=67.08 l=67.08
+xci31 in na sky130_fd_pr__cap_mim_m3_1 w=67.08 l=67.08
+xci32 in na sky130_fd_pr__cap_mim_m3_1 w=67.08 l=67.08
+xci33 in na sky130_fd_pr__cap_mim_m3_1 w=67.08 l=67.08
+xci34 in na sky130_fd_pr__cap_mim_m3_1 w=67.08 l=67.08
+xci35 in na sky130_fd_pr__cap_mim_m3_1 w=67.08 l=67.08
+xci36 in na sky130_fd_pr__cap_mim_m3_1 w=67.08 l=67.08
+xci37 in na sky130_fd_pr__cap_mim_m3_1 w=67.08 l=67.08
+xci38 in na sky130_fd_pr__cap_mim_m3_1 w=67.08 l=67.08
+xci39 in na sky130_fd_pr__cap_mim_m3_1 w=67.08 l=67.08
+xci40 in na sky130_fd_pr__cap_mim_m3_1 w=67.08 l=67.08
+xra in na t0 t0b t1 t1b avdd avss rtrim r=6.7711e+05 rsw=0.95e3
 
-* series arms
-xrl1 na n1 t0 t0b t1 t1b avdd avss rtrim r=1.677e6 rsw=0.95e3
-xrl3 n1 n3 t0 t0b t1 t1b avdd avss rtrim r=2.535e6 rsw=0.95e3
-xrl5 n3 n5 t0 t0b t1 t1b avdd avss rtrim r=2.292e6 rsw=0.95e3
-xrl7 n5 n7 t0 t0b t1 t1b avdd avss rtrim r=2.082e6 rsw=0.95e3
+* series arms; RA and RB follow from the fit's gain, with RA Cin = RB Cout
+xrl1 na n1 t0 t0b t1 t1b avdd avss rtrim r=8.7496e+05 rsw=0.95e3
+xrl3 n1 n3 t0 t0b t1 t1b avdd avss rtrim r=2.6079e+06 rsw=0.95e3
+xrl5 n3 n5 t0 t0b t1 t1b avdd avss rtrim r=1.867e+06 rsw=0.95e3
+xrl7 n5 n7 t0 t0b t1 t1b avdd avss rtrim r=1.2181e+06 rsw=0.95e3
 
 * shunt arms, each also carries its ladder switch in the mux
-xrl2 n1 r2 t0 t0b t1 t1b avdd avss rtrim r=107.0e3 rsw=1.9e3
-xrl4 n3 r4 t0 t0b t1 t1b avdd avss rtrim r=307.7e3 rsw=1.9e3
-xrl6 n5 r6 t0 t0b t1 t1b avdd avss rtrim r=204.4e3 rsw=1.9e3
+xrl2 n1 r2 t0 t0b t1 t1b avdd avss rtrim r=1.6091e+05 rsw=1.9e3
+xrl4 n3 r4 t0 t0b t1 t1b avdd avss rtrim r=1.5126e+05 rsw=1.9e3
+xrl6 n5 r6 t0 t0b t1 t1b avdd avss rtrim r=2.1405e+05 rsw=1.9e3
 
 * test multiplexer: ladder switches, Rtest, Rbleed
 xmux test vmid r2 d2 r4 d4 r6 d6 n7 d8 sel0 sel1 sel2 sel3 vddl avdd avss testmux
@@ -42,13 +79,14 @@ xf8 d8 d8 vmid vrf ib6 ib7 t0 t0b t1 t1b avdd avss d8_a11 d8_a12 d8_a21 d8_a22 f
 xw8a d8_a11 d8_a12 avdd wells
 xw8b d8_a21 d8_a22 avdd wells
 
-* load termination: 0.75 C0 in parallel with RB. RB sets the dc gain to the passband's
-* -6.3 db rather than -6 db, because with RB = RA + RL1 + RL3 + RL5 + RL7 the bleed path
-* stood 3 db above the lossy passband and made most of the ripple
+* load termination: 4 units (36 pF) in parallel with RB. RB sets the dc gain, -6.32 db, to the
+* passband's level, because the ripple row starts at 20 hz where the bleed path alone carries
+* the signal
 xco1 n7 vmid sky130_fd_pr__cap_mim_m3_1 w=67.08 l=67.08
 xco2 n7 vmid sky130_fd_pr__cap_mim_m3_1 w=67.08 l=67.08
 xco3 n7 vmid sky130_fd_pr__cap_mim_m3_1 w=67.08 l=67.08
-xrb n7 vmid t0 t0b t1 t1b avdd avss rtrim r=35.7e6 rsw=0.95e3
+xco4 n7 vmid sky130_fd_pr__cap_mim_m3_1 w=67.08 l=67.08
+xrb n7 vmid t0 t0b t1 t1b avdd avss rtrim r=6.7711e+06 rsw=0.95e3
 
 * output buffer, mid-supply, reference
 xbuf n7 out out ib8 avdd avss opamp
