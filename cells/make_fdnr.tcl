@@ -6,17 +6,18 @@ set rt {2 1.187e6 4 1.246e6 6 1.394e6 8 1.001e6}
 
 # node capacitor to avss, side of its square in um (2 fF/um2). the loop's gain margin is set by
 # the taa mirror poles at a few mhz, so the node capacitor, not rz alone, has to pull the
-# crossover down: 7.4 and 9.1 pF at d4 and d6 give 45 degrees and 10 dB at fast. d8 sits on the
-# output termination, whose predistorted 45 pF and 6.3 mohm left it 43.3 degrees with 9 pF, so
-# it takes 16 pF. d2's drawn cell adds about 0.5 pF on vi and 0.3 pF on vd, a pole near 200 khz,
-# so d2 takes 20 pF
-set cn {2 100.0 4 60.99 6 67.53 8 89.44}
+# crossover down: 7.4 and 9.1 pF at d4 and d6 give 45 degrees and 10 dB at fast. in test mode
+# the node capacitor sits beside the fdnr at the null and pulls it: 20 pF read d 14 to 16 %
+# low, so 12 pF is the most that the d rows allow. d2's drawn cell adds about 0.5 pF on vi and
+# 0.3 pF on vd, a pole near 200 khz, which 12 pF does not hold at fast (34 degrees against the
+# 47.5 that 20 pF gave); the redrawn cell is its fix. d8 sits on the output termination
+set cn {2 77.46 4 60.99 6 67.53 8 77.46}
 
 # resistor in series with each node capacitor, a zero near the loop's crossover (d2 about
 # 300 khz, d4 and d6 0.7 to 1 mhz, d8 a few hundred khz at fast): more rz buys phase but lifts
 # the gain at the -180 degree point, and at d8 40 kohm behind 6 pF left 8 dB in the test
 # connection
-set rz {2 90.0e3 4 20.0e3 6 20.0e3 8 25.0e3}
+set rz {2 80.0e3 4 20.0e3 6 20.0e3 8 30.0e3}
 
 # feed-forward capacitor from the node to vi, side of its square in um; 0 leaves it out
 set cff {2 0 4 0 6 0 8 0}

@@ -163,11 +163,11 @@ set fdnr_row {
         sw6p1 8 0.5 lb2 t1 vrf avdd
     }
     res avss {
-        rz 12.23 drive nz
+        rz 10.87 drive nz
     }
     mim {} {
         lc1 100 100 4 4 vd vi
-        cn 100.0 100.0 4 4 nz avss
+        cn 77.46 77.46 3 3 nz avss
     }
 }
 set taa1_nets {inp sense inn vmid out vd ib ib1 x1 x1a x2 x2a avdd avdd avss avss a1 a11 a2 a12}
