@@ -10,7 +10,8 @@ set rt {2 1.187e6 4 1.246e6 6 1.394e6 8 1.001e6}
 # the node capacitor sits beside the fdnr at the null and pulls it: 20 pF read d 14 to 16 %
 # low, so 12 pF is the most that the d rows allow. d2's drawn cell adds about 0.5 pF on vi and
 # 0.3 pF on vd, a pole near 200 khz, which 12 pF does not hold at fast (34 degrees against the
-# 47.5 that 20 pF gave); the redrawn cell is its fix. d8 sits on the output termination
+# 47.5 that 20 pF gave); the redrawn cell is its fix. d8 sits on the output termination, and
+# 12 pF behind 30 kohm holds it with the predistorted 36 to 45 pF and 6.3 to 6.8 mohm there
 set cn {2 77.46 4 60.99 6 67.53 8 77.46}
 
 # resistor in series with each node capacitor, a zero near the loop's crossover (d2 about
