@@ -3,11 +3,11 @@
 xlt0 ftrim0 t0 t0b vddl avdd avss lshift
 xlt1 ftrim1 t1 t1b vddl avdd avss lshift
 
-* ladder values from the predistortion fit (make predistort on commit 62713aa, recorded in
+* ladder values from the predistortion fit (make predistort on commit 365d982, recorded in
 * analysis/predistort_values.txt): the passive ladder refitted to the shunt arms that the fdnrs
 * make, with their node capacitors, rz and lead-lag, measured in place at tt, slow and fast
 * source termination: 40 units (362 pF) in parallel with RA. The fit trades the input termination
-* for ripple: 1.9 dB at 8 units, 0.85 dB at 40 (doc/failures.md)
+* for ripple: 1.9 dB at 8 units, 0.78 dB at 40 (doc/failures.md)
 xci1 in na sky130_fd_pr__cap_mim_m3_1 w=67.08 l=67.08
 xci2 in na sky130_fd_pr__cap_mim_m3_1 w=67.08 l=67.08
 xci3 in na sky130_fd_pr__cap_mim_m3_1 w=67.08 l=67.08
@@ -48,18 +48,18 @@ xci37 in na sky130_fd_pr__cap_mim_m3_1 w=67.08 l=67.08
 xci38 in na sky130_fd_pr__cap_mim_m3_1 w=67.08 l=67.08
 xci39 in na sky130_fd_pr__cap_mim_m3_1 w=67.08 l=67.08
 xci40 in na sky130_fd_pr__cap_mim_m3_1 w=67.08 l=67.08
-xra in na t0 t0b t1 t1b avdd avss rtrim r=6.7711e+05 rsw=0.95e3
+xra in na t0 t0b t1 t1b avdd avss rtrim r=8.9983e+05 rsw=0.95e3
 
 * series arms; RA and RB follow from the fit's gain, with RA Cin = RB Cout
-xrl1 na n1 t0 t0b t1 t1b avdd avss rtrim r=8.7496e+05 rsw=0.95e3
-xrl3 n1 n3 t0 t0b t1 t1b avdd avss rtrim r=2.6079e+06 rsw=0.95e3
-xrl5 n3 n5 t0 t0b t1 t1b avdd avss rtrim r=1.867e+06 rsw=0.95e3
-xrl7 n5 n7 t0 t0b t1 t1b avdd avss rtrim r=1.2181e+06 rsw=0.95e3
+xrl1 na n1 t0 t0b t1 t1b avdd avss rtrim r=1.0393e+06 rsw=0.95e3
+xrl3 n1 n3 t0 t0b t1 t1b avdd avss rtrim r=3.7278e+06 rsw=0.95e3
+xrl5 n3 n5 t0 t0b t1 t1b avdd avss rtrim r=2.5169e+06 rsw=0.95e3
+xrl7 n5 n7 t0 t0b t1 t1b avdd avss rtrim r=2.3942e+06 rsw=0.95e3
 
 * shunt arms, each also carries its ladder switch in the mux
-xrl2 n1 r2 t0 t0b t1 t1b avdd avss rtrim r=1.6091e+05 rsw=1.9e3
-xrl4 n3 r4 t0 t0b t1 t1b avdd avss rtrim r=1.5126e+05 rsw=1.9e3
-xrl6 n5 r6 t0 t0b t1 t1b avdd avss rtrim r=2.1405e+05 rsw=1.9e3
+xrl2 n1 r2 t0 t0b t1 t1b avdd avss rtrim r=1.08e+05 rsw=1.9e3
+xrl4 n3 r4 t0 t0b t1 t1b avdd avss rtrim r=26618 rsw=1.9e3
+xrl6 n5 r6 t0 t0b t1 t1b avdd avss rtrim r=51969 rsw=1.9e3
 
 * test multiplexer: ladder switches, Rtest, Rbleed
 xmux test vmid r2 d2 r4 d4 r6 d6 n7 d8 sel0 sel1 sel2 sel3 vddl avdd avss testmux
@@ -79,14 +79,13 @@ xf8 d8 d8 vmid vrf ib6 ib7 t0 t0b t1 t1b avdd avss d8_a11 d8_a12 d8_a21 d8_a22 f
 xw8a d8_a11 d8_a12 avdd wells
 xw8b d8_a21 d8_a22 avdd wells
 
-* load termination: 4 units (36 pF) in parallel with RB. RB sets the dc gain, -6.32 db, to the
+* load termination: 3 units (27 pF) in parallel with RB. RB sets the dc gain, -5.49 db, to the
 * passband's level, because the ripple row starts at 20 hz where the bleed path alone carries
 * the signal
 xco1 n7 vmid sky130_fd_pr__cap_mim_m3_1 w=67.08 l=67.08
 xco2 n7 vmid sky130_fd_pr__cap_mim_m3_1 w=67.08 l=67.08
 xco3 n7 vmid sky130_fd_pr__cap_mim_m3_1 w=67.08 l=67.08
-xco4 n7 vmid sky130_fd_pr__cap_mim_m3_1 w=67.08 l=67.08
-xrb n7 vmid t0 t0b t1 t1b avdd avss rtrim r=6.7711e+06 rsw=0.95e3
+xrb n7 vmid t0 t0b t1 t1b avdd avss rtrim r=1.1998e+07 rsw=0.95e3
 
 * output buffer, mid-supply, reference
 xbuf n7 out out ib8 avdd avss opamp
