@@ -201,6 +201,90 @@ is set by D at about 1.5 Mohm: a pole near 580 kHz inside the FDNR loop, which c
 Halving the lead-lag's impedance gained only 3 degrees and cost 0.7 dB of ripple, so the series
 resistor at the node capacitor is the fix kept.
 
+## FDNR loop margins with gain margin: three recorded attempts
+The loop bench prints phase margin at every unity crossing and gain margin at every -180 degree
+point from 20 kHz up. Before these attempts (commit e01bfa3, drawn D2 with its wells, at tt) D2 read
+16.0 degrees and 8.95 dB, D4 53.3 degrees and 8.71 dB, D6 55.6 and 8.77, D8 51.3 and 17.2, and
+D8's test connection 8.57 dB; the ac bench read 2.15 dB of ripple, f-3dB 2501 Hz, stopband 71.6 dB
+and -6.45 dB of gain at tt, and 62.9 dB of stopband at fast, where D2's loop peaked near 326 kHz.
+The gain margin of D4 and D6 is set by the TAA mirror poles at a few MHz: the phase passes -180
+degrees at 2.5 to 3 MHz whatever the node network does. Each attempt was run on a scratch copy of
+the tree with `signoff sim signoff/ladder.toml BENCH --corner C --samples 0` (drawn D2).
+
+| Attempt | loop margins | ripple_db | f3db_hz | stop_db | gain_db | vn_uvrms |
+|---|---|---|---|---|---|---|
+| 1. node capacitors three times larger at D4 to D8 behind 20 kohm, 24 to 36 pF at D2 behind 60 kohm | every loop met at tt, slow and fast: 51.7 degrees and 13.5 dB at worst, at fast | 7.54 | 1842 | 38.4 | -12.0 | 235 |
+| 2a. Rz alone at D4 to D8 (20 kohm, node capacitors unchanged) | D4 44.2 degrees and 11.5 dB at tt; 15 kohm gave 39.4 degrees and no more gain margin | not run | not run | 71.5 | not run | not run |
+| 2b. less lead (r1 1 or 0.5 Mohm), or 0.5 pF feed-forward from the node to vi | D8 32 degrees with the feed-forward capacitor | not run | not run | 53.0, 49.5; 47.6 | not run | not run |
+| 3. lead-lag 3 and 7 Mohm (gain 1.43) on every FDNR, node capacitors 1.5 to 2.3 times larger at D4 to D8 (7.4, 9.1 and 9.0 pF behind 20, 20 and 25 kohm; D8 later 16 pF) and 20 pF behind 90 kohm at D2 | every loop met at tt, slow and fast: 46.8 degrees and 11.0 dB at worst | 3.89 | 2495 | 74.0 | -8.77 | 274.5 |
+
+- Attempt 1's node capacitors are admittance jwCn at the transmission zeros, which filled the
+  nulls: the stopband fell to 38.4 dB, and no refit of the passive ladder gets a null back.
+- In attempt 2a a larger Rz lifts the loop gain at the -180 degree point as much as it adds
+  phase at the crossover. In 2b the lead that less r1 removes is what holds the nulls: the lead
+  cancels the TAAs' lag near the transmission zeros.
+- Attempt 3 is the design. More lead lets a larger node capacitor pull the crossover down without
+  filling the nulls. D2 needs the most, because its drawn cell carries about 0.5 pF of wiring on
+  vi and 0.3 pF on vd, a pole near 200 kHz inside its loop (extraction of fdnr2): with 6 pF behind
+  40 kohm it read 13.2 degrees, 9 pF behind 80 kohm 38.9 degrees, 12 pF behind 80 kohm 46.5
+  degrees (28.9 and 34.1 degrees at fast), 16 pF behind 100 kohm 44.5 degrees at fast with 10.2
+  dB in the test connection, and 20 pF behind 90 kohm 47.5 degrees and 11.6 dB at fast. At D8,
+  40 kohm behind 6 pF gave 46.0 degrees but 8.1 dB in the test connection at fast, and 25 kohm
+  behind 6 pF 44.9 degrees; 9 pF behind 25 kohm gives 46.8 degrees and 12.2 dB. The
+  TAA headroom change (sinks at 0.9 of their degeneration) cost D8 about 2.5 degrees at fast
+  against the same compensation on the former TAA.
+- Attempt 3's figures in the table are the circuit before the predistortion, with D8 at 9 pF
+  (ac and noise at tt on commit 02f31ef). With the predistorted ladder the output termination
+  fell from 27 pF and 35.7 Mohm to 36 to 45 pF and 6.3 to 6.8 Mohm, and D8 read 43.3 degrees at
+  fast with 9 pF; 12 pF behind 25 or 30 kohm read 44.7 and 45.3 degrees, and 16 pF behind 25
+  kohm 46.6 degrees and 13.0 dB (scratch copies with the study's ladder values). D8 takes 16 pF,
+  and the predistortion was run again on it.
+- The design's margins (loop bench, drawn D2, commit 942632c): at tt D2 57.4 degrees and 11.6 dB,
+  D4 54.3 and 13.7, D6 58.1 and 14.2, D8 50.7 and 15.7, the test connection 53.6 degrees and
+  11.0 dB at worst; at fast D2 48.4 and 11.9, D4 47.8 and 12.3, D6 51.8 and 12.8, D8 48.9 and
+  14.9, the test connection 46.8 degrees and 11.3 dB at worst; at slow 52.1 degrees and 11.1 dB
+  at worst. Noise at tt went from 298.9 uVrms before the attempts to 274.5 with attempt 3 alone,
+  the stopband at fast from 62.9 to 74.9 dB, and the drawn D2 from 217,800 to 273,680 um2.
+- The ring row (movement of each FDNR node and vd 50 to 100 us after a 2 mV input step) read
+  0.49 mVpp at fast before the predistortion and 1.002 mVpp after it, against 1 mVpp, on D2's
+  node. A scratch run of the same deck with D2's node written out (a copy of the loop bench's
+  step deck at fast, on the study's values) has the node's lowest value at the window's start
+  and its highest at its end: a drift of the filter's own step response through the lower-
+  impedance ladder, not a loop's ring, which would alternate. The row stands in signoff/pending.
+
+## Predistortion fit: terminations and the solver's stopband
+- The fit on the compensated arms with the terminations held to 8 and 4 units (72 and 36 pF)
+  left 1.91 to 1.94 dB of ripple in the solver, and 1.94, 1.97 and 1.94 dB on transistors at tt,
+  slow and fast (ac bench on a scratch copy), with the gain at the fit's -6.8 dB bound. The node
+  capacitors now make each arm a capacitor below about 1 kHz, a loss that varies across the
+  passband and that only a larger input termination wins back.
+- With room for 16 input units the solver reached 0.72 to 0.75 dB, and with room for 24, 40 or
+  100 it took 22 units and reached 0.57 to 0.67 dB. On transistors the 16 and 22 unit fits read
+  0.72 to 0.80 and 0.56 to 0.71 dB of ripple, but 67.7 to 69.7 dB of stopband, against the
+  solver's 72.0 to 74.7. The worst point at slow is the first stopband lobe near 4.9 kHz, at tt
+  a rise near 124 kHz where vmid's own movement, which the solver takes as a fixed measured
+  vector, adds in phase to the ladder's output. Near the nulls the arms are not one-ports, so
+  the solver's stopband is off by up to 5 dB either way once the values move.
+- Twice the vmid reservoir (240 pF) on the 22 unit fit moved the stopband at tt from 68.4 to
+  70.5 dB but at slow from 67.7 to 67.0 dB, so the reservoir stays at 120 pF.
+- The fit now holds the solver's stopband at 75 dB. Targets of 75, 77 and 79 dB gave 0.69 to
+  0.81, 0.97 to 1.01 and 1.57 to 1.64 dB of ripple in the solver; on transistors 75 dB read
+  0.68, 0.85 and 0.80 dB of ripple and 72.0, 71.4 and 73.0 dB of stopband at tt, slow and fast,
+  and 77 dB read 1.00, 1.04 and 0.97 dB with 72.9, 72.3 and 73.7 dB. The design takes 75 dB. These
+  runs were on D8 with 9 pF; with D8's 16 pF (above) make predistort took 40 input units (362
+  pF, the bound) and 4 output units (36 pF), 0.73 to 0.85 dB of ripple in the solver.
+- The fit's dead-arm check compared each arm at 1 kHz with the bare 1/(s^2 D), and stopped on D2
+  once its 20 pF node capacitor, whose reactance at 1 kHz is below the FDNR's, pulled the real
+  part to 0.43 of it. It now compares with D beside the arm's own node capacitor.
+
+## Signal on vmid at fast, after the predistortion
+- vmid_quiet read -73.3 dB at fast against -80, at 5.01 kHz, the bottom of its window, with the
+  predistorted ladder (signoff sim of the benches on commit 942632c). The vmid_signal bench ran at
+  trim code 1, where fast's band edge sits near 4.4 kHz, so 5 kHz was still near the passband
+  and the output termination returned a large current into vmid. The part runs at fast at code
+  3. The bench now picks its production code as the thd bench does (R35): -84.0 dB at fast, code
+  3 (scratch run of the bench on commit 942632c's ladder).
+
 ## vrf's impedance in the stopband
 With the drawn FDNR D2 in the ladder the stopband fell to 66.6 dB near 530 kHz. The TAA2
 references and the lead-lag return to vrf, whose follower had only 0.3 pF of load; 60 pF on vrf
