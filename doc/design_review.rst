@@ -196,7 +196,7 @@ fix is planned and not yet built, and the rows that they touch are judged withou
    * - R28
      - The -180 degree point of D4 and D6 was 1.5 times their crossover, 3.2 to 4.6 dB of gain margin, D8's phase passed -180 degrees at 38 kHz with gain above unity, and no gain margin was printed
      - blocks stability rows
-     - The loop bench prints every unity crossing's phase margin and every -180 degree point's gain margin from 20 kHz up, in both connections, with the excess above unity as the margin of a conditionally stable loop; fdnrN_gm and fdnrN_gm_test rows at 10 dB. Three recorded attempts at the compensation (doc/failures.md); the third, lead-lag 3 and 7 Mohm and larger node capacitors behind Rz, is the design
+     - The loop bench prints every unity crossing's phase margin and every -180 degree point's gain margin from 20 kHz up, in both connections, with the excess above unity as the margin of a conditionally stable loop; fdnrN_gm and fdnrN_gm_test rows at 10 dB. Three recorded attempts at the compensation (doc/failures.md); the third, lead-lag 3 and 7 Mohm and larger node capacitors behind Rz, is the design. Every loop but D2's meets both rows at every corner; D2 waits for its redrawn cell (R32)
      - loop rows at every corner; tests/measure.test (loops-* cases: the ideal ladder's loop, a two-pole loop, conditionally stable loops above and below unity, two crossings in both orders, missing and garbled files)
    * - R29
      - The TAA's transadmittance peaked at 1.56 times 2 s Cs near 20 kHz from the 59 kHz cancellation loop, and its input capacitance dipped to -26 fF, with no row reading either
@@ -216,7 +216,7 @@ fix is planned and not yet built, and the rows that they touch are judged withou
    * - R32
      - layout/fdnr2.tcl interleaves the two TAAs' Cs in one array (a b b a a b b a): 44 fF between the TAAs' degeneration nodes, 35 fF from drive to vi, and TAA2's bottom plate on x2, which follows vi
      - degrades fdnr2_pm
-     - Open. Planned: blocks a a, b b b b, a a with grounded dummies and an avss shield at each boundary, each bottom plate on its quieter node, the coupling printed. Today D2's node capacitor is 20 pF behind 90 kohm to hold its margin with the drawn wiring
+     - Open. Planned: blocks a a, b b b b, a a with grounded dummies and an avss shield at each boundary, each bottom plate on its quieter node, the coupling printed. Today D2's node capacitor is 12 pF behind 80 kohm, the most that the test-mode null allows, and fdnr2_pm stands in signoff/pending (44.5 degrees at tt, 34.7 at fast)
      - not yet covered; fdnr2_pm on today's extraction
    * - R33
      - The TAA's headroom at the crossings was spent on the follower sinks' degeneration, and their cascodes were not in the margin list

@@ -19,7 +19,7 @@ a sequencer steps through the four FDNRs in 82 ms.
 ```
               RA                                                          RB
  in ──┬──────/\/\──────┬─ RL1 ─┬─ RL3 ─┬─ RL5 ─┬─ RL7 ─┬────────/\/\────── vmid
-      └──── 1.5 C0 ────┘       │       │       │       ├────── 0.75 C0 ─── vmid
+      └──── 362 pF ────┘       │       │       │       ├────── 36 pF ───── vmid
                               RL2     RL4     RL6      │
                              [sw2]   [sw4]   [sw6]   [sw8]──► buffer ──► out (5 pF)
                               D2      D4      D6      D8
@@ -27,20 +27,20 @@ a sequencer steps through the four FDNRs in 82 ms.
         └── Rbleed ── vmid
 
  FDNR:  node ─► TAA1 ─► vd ── RF ── vrf
-        vd ─► lead-lag ─► TAA2 ─► node,  node ── 40 kohm ── Cn ── avss
+        vd ─► lead-lag ─► TAA2 ─► node,  node ── Rz ── Cn ── avss
 ```
 
 | Block | Function |
 |---|---|
-| ladder | RL1 to RL7, RA, RB and the terminating capacitors (54 pF at the input, 27 pF at the output), each resistor trimmed by ftrim |
-| FDNR D2 to D8 | TAA1 into RF, a lead-lag (2 Mohm, 20 pF, 8 Mohm) into TAA2, TAA2 back to the node, and a 4.0 to 6.1 pF node capacitor behind 40 kohm for loop margin. Each TAA draws 2.1 uA at tt. |
+| ladder | RL1 to RL7, RA, RB and the terminating capacitors (362 pF at the input, 36 pF at the output), each resistor trimmed by ftrim; values from the predistortion fit (analysis/predistort_values.txt) |
+| FDNR D2 to D8 | TAA1 into RF, a lead-lag (3 Mohm, 20 pF, 7 Mohm) into TAA2, TAA2 back to the node, and a node capacitor behind a series resistor for loop margin (20 pF and 90 kohm at D2, 7.4, 9.1 and 16 pF behind 20, 20 and 25 kohm at D4, D6 and D8). Each TAA draws 2.1 uA at tt. |
 | bias | self-biased beta multiplier (K = 8) in weak inversion with start-up, eleven cascoded 100 nA sinks |
 | buffer | two-stage Miller amplifier in unity gain |
 | vmid | divider and two followers: vmid (the ladder's ground, 120 pF) and vrf (RF returns, 60 pF) |
 | test multiplexer | four switch pairs with level shifters, Rtest (4 Mohm) and Rbleed (10 Mohm) |
 | sequencer | steps sel through D2, D4, D6 and D8, synthesised on sky130_fd_sc_hd |
 
-The whole filter draws 21.4 uA at tt, 3.3 V (ac bench).
+The whole filter draws 21.4 uA at tt, 3.3 V (ac bench, CI run of commit 7ec4a54).
 
 ## Ports
 
@@ -74,55 +74,51 @@ vmid and whose signal current returns to avss.
 
 ## Characteristics
 
-The figures below come from the CI run of commit 01e1be3 (`signoff run signoff/ladder.toml` in
-.ci/run on a clean clone). Transistor figures are from the schematic. Runs of the whole filter
+The figures below come from the CI run of commit 7ec4a54 (`.ci/run` on a clean clone; the
+circuit is unchanged since). Transistor figures are from the schematic. Runs of the whole filter
 simulate FDNR D2 from its extracted layout (marked S+E), and block benches run their block alone
-(marked S). Schematics carry estimated wire loads. tt is 3.3 V and
-27 C. slow is ss, 3.15 V, -40 C with high passives, and fast is ff, 3.6 V, 85 C with low passives.
-Each run picks its trim code from its own test-mode nulls (code 1 at tt, 0 at slow, 3 at fast).
-The mismatch column gives the range over the fixed-seed samples at tt (ten, or eight for THD).
-One of the ten ac samples reached its operating point only with gmin at 1e-11 S
-(doc/verification.md), so its figures carry that gmin.
-Rows marked "not met" are open and are listed under Open items.
+(marked S). Schematics carry estimated wire loads. tt is 3.3 V and 27 C. slow is ss, 3.15 V,
+-40 C with high passives, and fast is ff, 3.6 V, 85 C with low passives. Each filter bench picks
+its trim code from lone devices or its own test-mode nulls (code 1 at tt, 0 at slow, 3 at fast).
+The mismatch column gives the range over the fixed-seed samples at tt (ten, or eight for THD and
+the offset). Rows marked "not met" are open and are listed under Open items.
 
 | Parameter | Condition | Limit | tt | slow | fast | Mismatch | Source | Bench |
 |---|---|---|---|---|---|---|---|---|
-| Passband ripple | 20 Hz to 0.9 f-3dB, peak to valley | at most 1.0 dB | 1.52, not met | 1.48, not met | 1.75, not met | 1.48 to 1.61, not met | S+E | ac |
-| f-3dB | at the trim code | 2.3 to 3.9 kHz | 2832 Hz | 2459 Hz | 3082 Hz | 2814 to 2839 Hz | S+E | ac |
-| Stopband attenuation | 1.8 f-3dB to 1 MHz, below the passband gain | at least 70 dB | 77.9 dB | 76.5 dB | 79.2 dB | 77.2 to 78.9 dB | S+E | ac |
-| Stopband attenuation, stretch | | at least 90 dB | 77.9 dB, not met | | | | S+E | ac |
-| Deviation from the ideal ladder | passband, largest | at most 0.5 dB | 2.45 dB, out of reach | | | | S+E | ac |
-| Gain | 1 kHz | -7.0 to -5.0 dB | -6.27 dB | -6.52 dB | -6.09 dB | | S+E | thd |
-| THD | 1 kHz, 400 mVpp about mid-supply | at most 1 % | 0.036 % | 0.055 % | 0.021 % | 0.011 to 0.063 % | S+E | thd |
-| THD, stretch | as above | at most 0.2 % | 0.036 % | | | | S+E | thd |
-| Output offset, untrimmed | | reported | -0.06 mV | -0.23 mV | 1.62 mV | -357 to +354 mV (mean and 3 sigma) | S+E | thd |
-| Output noise | 20 Hz to 3 kHz, .noise | at most 400 uVrms | 280 uVrms | 237 uVrms | 316 uVrms | | S+E | noise |
+| Passband ripple | 20 Hz to 0.9 f-3dB, peak to valley | at most 1.0 dB | 0.49 dB | 0.76 dB | 0.78 dB | 0.46 to 0.52 dB | S+E | ac |
+| f-3dB | at the trim code | 2.3 to 3.9 kHz | 2951 Hz | 2555 Hz | 3235 Hz | 2946 to 2955 Hz | S+E | ac |
+| Stopband attenuation | 1.8 f-3dB to 1 MHz, below the passband gain | at least 70 dB | 73.6 dB | 72.5 dB | 74.1 dB | 73.2 to 73.6 dB | S+E | ac |
+| Stopband attenuation, stretch | | at least 90 dB | 73.6 dB, not met | | | | S+E | ac |
+| Deviation from the ideal ladder | passband, largest | at most 0.5 dB | 1.05 dB, out of reach | | | | S+E | ac |
+| Gain | 1 kHz | -7.0 to -5.0 dB | -5.28 dB | -5.46 dB | -5.21 dB | | S+E | thd |
+| THD | 1 kHz, 400 mVpp about mid-supply | at most 1 % | 0.047 % | 0.057 % | 0.039 % | 0.041 to 0.049 % | S+E | thd |
+| THD, stretch | as above | at most 0.2 % | 0.047 % | | | | S+E | thd |
+| Output offset, untrimmed | | reported | -0.29 mV | -0.26 mV | -0.27 mV | -61 to +64 mV (mean and 3 sigma) | S+E | thd |
+| Output noise | 20 Hz to 3 kHz, .noise | at most 400 uVrms | 133 uVrms | 107 uVrms | 170 uVrms | | S+E | noise |
 | Supply power | test mode off | at most 80 uW | 70.6 uW | | | | S+E | power |
-| Supply current | | | 21.4 uA | 14.3 uA | 30.4 uA | | S+E | ac |
-| D2 from its null | against 4 Cs^2 RF | within 10 % | +0.4 % | +1.7 % | -1.6 % | | S+E | testmode |
-| D4 from its null | | within 10 % | -2.3 % | -1.9 % | -3.6 % | | S+E | testmode |
-| D6 from its null | | within 10 % | -3.4 % | -3.0 % | -4.7 % | | S+E | testmode |
-| D8 from its null | | within 10 % | -1.2 % | -0.7 % | -2.5 % | | S+E | testmode |
-| Largest D error | four FDNRs | within 10 % | | | | 1.9 to 4.5 % | S+E | testmode |
+| D2 from its null | against 4 Cs^2 RF | within 10 % | -3.4 % | -2.3 % | -4.9 % | | S+E | testmode |
+| D4 from its null | | within 10 % | -0.9 % | -0.6 % | -1.9 % | | S+E | testmode |
+| D6 from its null | | within 10 % | -3.0 % | -2.7 % | -3.9 % | | S+E | testmode |
+| D8 from its null | | within 10 % | -6.5 % | -6.3 % | -7.3 % | | S+E | testmode |
+| Largest D error | four FDNRs | within 10 % | | | | 5.4 to 7.4 % | S+E | testmode |
 | Output buffer phase margin | 5 pF load | at least 50 deg | 71.7 | 79.9 | 64.6 | | S | buffer |
 | vmid follower phase margin | ladder load | at least 50 deg | 65.5 | 66.0 | 65.2 | | S | vmid |
-| Signal on vmid | 5 kHz to 1 MHz, relative to the input | at most -80 dB | -86.5 dB | -87.6 dB | -84.0 dB | | S+E | vmid_signal |
+| Signal on vmid | 5 kHz to 1 MHz, relative to the input | at most -80 dB | -83.6 dB | -81.0 dB | -82.5 dB | | S+E | vmid_signal |
 | Output movement after a step | 20 to 25 ms | at most 1 mVpp | 0.000 | 0.000 | 0.000 | | S+E | step |
-| Reference start-up | 1 us and 1 ms supply ramps | at most 1500 us | 0.89, 551 us | 0.88, 651 us | 0.82, 428 us | | S+E | startup |
+| Settled step gain | 100 mV step | -7 to -5 dB | -5.50 dB | -5.50 dB | -5.50 dB | | S+E | step |
+| Reference start-up | 1 us and 1 ms supply ramps | at most 1500 us | 0.87, 551 us | 0.88, 656 us | 0.81, 428 us | | S+E | startup |
 | Reference current | after start-up | at least 10 nA | 95.6 nA | 65.0 nA | 133 nA | | S+E | startup |
-| FDNR loop margin in the ladder | D2, D4, D6 | at least 45 deg | 40.0, 46.7, 40.9 | 43.4, 52.4, 47.1 | 36.4, 46.3, 40.0 | | S+E | loop |
-| FDNR loop margin in the test connection | D2, D4, D6, D8 | at least 45 deg | 37.1, 41.5, 36.1, 57.9 | 40.6, 47.8, 42.8, 63.1 | 33.0, 40.9, 34.6, 57.5 | | S+E | loop |
-| FDNR ring after a ladder step | 50 to 100 us later | at most 1 mVpp | 0.57 | 0.43 | 0.67 | | S+E | loop |
-| TAA saturation margin | over the input range | at least 50 mV | 214 mV | 62.5 mV | 70.3 mV | | S | taa |
-| Follower gm Rb | NMOS, PMOS | 6.72 to 7.0, 6.62 to 6.89 | 6.85, 6.75 | 6.80, 6.67 | 6.90, 6.69 | | S | bias |
+| FDNR loop phase margin in the ladder | D2, D4, D6, D8, from 20 kHz up | at least 45 deg | 44.5 (not met), 53.9, 57.5, 51.8 | 52.3, 59.7, 62.9, 53.0 | 34.7 (not met), 47.6, 51.4, 50.0 | | S+E | loop |
+| FDNR loop phase margin in the test connection | D2, D4, D6, D8 | at least 45 deg | 42.6 (not met), 53.6, 56.9, 86.3 | 50.0, 59.2, 62.3, 90.0 | 33.1 (not met), 47.2, 50.9, 79.6 | | S+E | loop |
+| FDNR loop gain margin in the ladder | D2, D4, D6, D8 | at least 10 dB | 11.8, 13.5, 14.0, 17.5 | 12.1, 15.1, 15.6, 18.1 | 11.9, 12.2, 12.7, 16.7 | | S+E | loop |
+| FDNR loop gain margin in the test connection | D2, D4, D6, D8 | at least 10 dB | 11.4, 13.6, 14.0, 12.6 | 11.6, 15.3, 15.7, 14.0 | 11.5, 12.1, 12.6, 11.3 | | S+E | loop |
+| FDNR ring after a ladder step | 50 to 100 us later | at most 1 mVpp | 0.999 | 0.86 | 1.088, not met | | S+E | loop |
+| TAA saturation margin | mid-supply plus and minus 0.45 V | at least 50 mV | 191 mV | 67.1 mV | 213 mV | | S | taa |
+| TAA transadmittance peak | over 2 s Cs, 1 kHz to 3 MHz | at most 1.1 | 1.057 | 1.060 | 1.047 | | S | taa |
+| Follower gm Rb | NMOS, PMOS | 6.72 to 7.0, 6.62 to 6.89 | 6.85, 6.75 | 6.79, 6.66 | 6.92, 6.71 | | S | bias |
 | FDNRs visited in test mode | sequencer in the run | 4 | 4 | 4 | 4 | | S+E, RTL | sequence |
 | Test time | start to normal operation | at most 100 ms | 82.6 ms | 82.6 ms | 82.6 ms | | S+E, RTL | sequence |
-| Model f-3dB against transistors | filter of Verilog-A TAAs | within 3 % | +1.59 % | +1.40 % | +1.52 % | | model, S+E | model |
-
-Marginal figures: the D2 and D6 loop margins in both connections and the TAA's saturation margin
-at slow. The D8 loop in the ladder has no margin figure because its loop
-gain, where D8 sits on the output node's termination, reaches 16 dB at most, below the 20 dB that
-the margin measurement requires at its lowest frequency. Its ring is in the FDNR ring row.
+| Model f-3dB against transistors | filter of Verilog-A TAAs | within 3 % | +0.95 % | not measured | +1.03 % | | model, S+E | model |
 
 The sequencer's own figures come from its RTL and the stock OpenROAD flow on sky130hd: the
 self-checking testbench reports 0 failures, the reset test 0 unknown outputs, and the routed
@@ -137,12 +133,12 @@ block has 0 violations, a worst setup slack of 77.2 ns and a worst hold slack of
 
 The curves come from `make ac-plot` (the ac bench at tt, slow and fast with no mismatch, S+E) on
 the circuit of this revision. The dashed curve is the ladder with ideal elements and equal
-terminations, driven from the same 1 kohm source. The FDNRs' node capacitors, which hold each
-FDNR loop stable, act as a flat loss of about 3 dB in the transformed ladder. The terminations
-(54 pF at the input, 27 pF at the output) win it back, and RB sets the DC gain to the same level,
-so the response stays within about 0.4 dB of -6.3 dB up to 2 kHz. The ripple that remains is the
-FDNRs' loss at the band edge, between 2 kHz and 0.9 f-3dB. Above 50 kHz the response rises again
-to about -85 dB.
+terminations, driven from the same 1 kohm source. The FDNRs are not ideal: the node capacitors,
+Rz and lead-lags that hold their loops make each shunt arm a capacitor below about 1 kHz and add
+loss at the band edge. The passive ladder (RA, RL1 to RL7, RB and the two terminations) is
+therefore fitted to the arms as the transistors make them, measured in place at tt, slow and fast
+(`make predistort`, analysis/predistort_values.txt), so the filter meets its ripple row without
+matching the ideal ladder element by element. RB sets the DC gain to the passband's level.
 
 ## Noise and distortion
 
@@ -153,7 +149,8 @@ to about -85 dB.
 The noise density is the noise bench's .noise run at tt (S+E). The THD curve is from the filter of
 Verilog-A TAAs at tt, code 1 (`make model-records`): the model TAA is linear, so it shows only the
 distortion of the kit's passives, the switches and the transistor buffer and vmid follower, below
-0.008 % at full scale. The transistor filter reads 0.036 % at tt at full scale (thd bench).
+0.008 % at full scale. The transistor filter reads 0.047 % at tt at full scale (thd bench, CI run
+of commit 7ec4a54).
 
 ## Frequency trim
 
@@ -173,8 +170,9 @@ production does the same in prod/bin.tcl.
 With sel0 to sel3 all low the filter is in normal operation. Asserting one select opens that
 FDNR's ladder switch and connects the FDNR through Rtest to the test pin. The tester forces a sine
 current at the test pin and finds the voltage null at f0, which gives
-D = 1/((2 pi f0)^2 Rtest). The null falls near 1.5 kHz. At 4 Mohm the lead-lag ahead of TAA2 lifts
-the measured D by about 2 %. The filter input must stay quiet during the test.
+D = 1/((2 pi f0)^2 Rtest). The null falls near 1.5 kHz. At 4 Mohm the FDNR's node capacitor, which
+sits beside it at the null, and the lead-lag ahead of TAA2 move the measured D by -0.6 to -7.3 %
+at the three corners; 12 pF is the most node capacitance that keeps D inside 10 %. The filter input must stay quiet during the test.
 
 The sequencer (rtl/sequencer.sv) runs on a 1.024 kHz tick.
 
@@ -224,7 +222,8 @@ FDNR D2 is drawn in Magic by layout/fdnr2.tcl from the kit's device generators. 
 and mirror pairs are in common centroid, the two Cs are an array with dummies, RF is a matched
 serpentine, and the input followers sit in isolated wells with guard rings. The cell is DRC and
 LVS clean (signoff/fdnr.toml), and the filter's benches simulate its extracted netlist in place
-of the schematic D2.
+of the schematic D2. It measures 265,660 um2 (CI run of commit 7ec4a54), of which the 12 pF node capacitor takes about
+6,000 um2. D4, D6 and D8 and the rest of the filter are not drawn yet.
 
 ![Layout of fdnr2](fdnr2_layout.png)
 
@@ -235,18 +234,13 @@ printed on every CI run.
 
 | Row | Limit | Best figure | Cause |
 |---|---|---|---|
-| Passband ripple, every corner and sample | at most 1.0 dB | 1.48 dB at slow, 1.75 dB at fast, 1.48 to 1.61 dB under mismatch | the FDNRs' loss at the band edge, from 2 kHz to 0.9 f-3dB. The flat loss of the node capacitors is won back by the terminations and RB; the ladder's own elements did not move the edge (doc/failures.md). |
-| Deviation from the ideal ladder | at most 0.5 dB | 2.45 dB at tt | out of reach after three recorded attempts (doc/attempts/ideal_match-1.md to -3.md). The ideal ladder has equal terminations, so the unequal ones add to the figure. |
-| FDNR D2 loop margin in the ladder | at least 45 deg | 36.4 to 43.4 deg | the drawn D2's extracted capacitance. Its extraction has no well junction, so silicon is expected lower. |
-| FDNR D6 loop margin in the ladder | at least 45 deg | 40.9 at tt, 40.0 at fast (47.1 at slow) | the trade of node capacitance against passband loss (doc/failures.md) |
-| FDNR D8 loop margin in the ladder | at least 45 deg | no figure | its loop gain reaches 16 dB at most (near 30 kHz), below the 20 dB that the margin measurement requires at its lowest frequency. Every FDNR's ring after a step is 0.67 mVpp or less. |
-| FDNR loop margins in the test connection, D2, D4, D6 | at least 45 deg | D2 33.0 to 40.6, D4 40.9 to 47.8, D6 34.6 to 42.8 deg | the same trade. These loops are closed only while a part is under test. |
-| Stopband, stretch | at least 90 dB | 77.9 dB at tt | the response's rise to about -85 dB above 50 kHz |
-| TAA saturation margin at two crossings | at least 50 mV (own row) | 39 mV at ss, -40 C, low passives; 48 mV at ff, 85 C, high passives | met at the locked corners (62.5 mV at slow); the crossings are run outside CI (doc/verification.md) |
+| FDNR D2 loop margin, ladder and test connection | at least 45 deg | 44.5 and 42.6 deg at tt, 34.7 and 33.1 at fast, 52.3 and 50.0 at slow | the drawn D2's wiring puts a pole near 200 kHz in its loop. 20 pF at its node held 47.5 deg at fast but pulled the test-mode null 14 to 16 %, so D2 keeps 12 pF until the redrawn cell (doc/failures.md) |
+| FDNR ring after a ladder step | at most 1 mVpp | 0.999 at tt, 1.088 at fast | a drift of the filter's own step response at D2's node through the predistorted ladder's bleed path (about 0.3 ms), not a loop's ring (doc/failures.md) |
+| Model f-3dB against transistors at slow | within 3 % | not measured at slow; +0.95 % at tt, +1.03 % at fast | the model bench's own check on ym's fitted phase at 2 kHz stops at -3.02 mrad against 3 |
+| Deviation from the ideal ladder | at most 0.5 dB | 1.05 dB at tt | out of reach after three recorded attempts (doc/attempts/ideal_match-1.md to -3.md); the ladder is fitted to the real FDNRs, with unequal terminations |
+| TAA saturation margin at two crossings | at least 50 mV (own row) | 16.9 mV at ff, 85 C, 3.15 V; 33.7 mV at sf | xpc1 at the top of the plus and minus 0.45 V range; met at the locked corners (doc/verification.md) |
+| Stopband, stretch | at least 90 dB | about 73 dB | printed, gates nothing; the first lobe above the band edge and a rise to about -80 dB near 150 kHz |
 
-Every FDNR's ring after a ladder step is below 0.7 mVpp at every corner, and the output moves by
-less than 0.001 mVpp 20 ms after an input step, so no loop oscillates in the runs made. The margins are still short of the
-45 degrees asked for.
-
-Not covered: the well junctions of the drawn D2 (Magic extracts none), the resistor's temperature
-coefficient, which ngspice drops, and noise in transient, since ngspice's devices are silent there.
+Not covered: f-3dB over temperature, since ngspice drops the resistors' temperature coefficient
+under the corners' models (R26, planned with a four-bit trim), D4, D6 and D8 as drawn cells, and
+noise in transient, since ngspice's devices are silent there.

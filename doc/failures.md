@@ -237,14 +237,26 @@ the tree with `signoff sim signoff/ladder.toml BENCH --corner C --samples 0` (dr
   (ac and noise at tt on commit 02f31ef). With the predistorted ladder the output termination
   fell from 27 pF and 35.7 Mohm to 36 to 45 pF and 6.3 to 6.8 Mohm, and D8 read 43.3 degrees at
   fast with 9 pF; 12 pF behind 25 or 30 kohm read 44.7 and 45.3 degrees, and 16 pF behind 25
-  kohm 46.6 degrees and 13.0 dB (scratch copies with the study's ladder values). D8 takes 16 pF,
+  kohm 46.6 degrees and 13.0 dB (scratch copies with the study's ladder values). D8 took 16 pF,
   and the predistortion was run again on it.
-- The design's margins (loop bench, drawn D2, commit 942632c): at tt D2 57.4 degrees and 11.6 dB,
-  D4 54.3 and 13.7, D6 58.1 and 14.2, D8 50.7 and 15.7, the test connection 53.6 degrees and
-  11.0 dB at worst; at fast D2 48.4 and 11.9, D4 47.8 and 12.3, D6 51.8 and 12.8, D8 48.9 and
-  14.9, the test connection 46.8 degrees and 11.3 dB at worst; at slow 52.1 degrees and 11.1 dB
-  at worst. Noise at tt went from 298.9 uVrms before the attempts to 274.5 with attempt 3 alone,
-  the stopband at fast from 62.9 to 74.9 dB, and the drawn D2 from 217,800 to 273,680 um2.
+- With that ladder (commit 942632c) every loop met 45 degrees and 10 dB at tt, slow and fast,
+  46.8 degrees and 11.0 dB at worst, but the test-mode bench read D2 14.2 to 16.2 % low and D8
+  12.2 to 13.0 % low at the three corners, against 10 %, and d_mismatch 14.3 to 15.3 %. In test
+  mode the node capacitor sits beside the FDNR at the null: the arm is 1/(-w^2 D + j w Cn), so
+  near 1.5 kHz 20 pF carries about as much current as the FDNR itself, the null moves up and
+  becomes a shallow dip (a lone arm in series with Rtest reads D 19 % low at 20 pF, 16 % at 16 pF
+  and 9 to 10 % at 12 pF, by arithmetic). D2 and D8 now take 12 pF, behind 80 and 30 kohm, and
+  the predistortion was run again: D reads -0.6 to -7.3 % over the corners (testmode bench,
+  commit bf0bcee). D8 keeps 45 degrees and 10 dB everywhere, and D2 falls to 44.5 degrees at tt
+  and 34.7 at fast (52.3 at slow); fdnr2_pm and fdnr2_pm_test stand in signoff/pending, with the
+  redrawn D2 cell as their planned fix.
+- The design's margins (loop bench, drawn D2, commit bf0bcee): at tt D4 53.9 degrees and 13.5
+  dB, D6 57.5 and 14.0, D8 51.8 and 17.5, D2 44.5 and 11.8; at fast D4 47.6 and 12.2, D6 51.4
+  and 12.7, D8 50.0 and 16.7, D2 34.7 and 11.9; at slow D2 52.3 degrees and 12.1 dB. In the test
+  connection D4 to D8 keep 47.2 degrees and 11.3 dB or more, D2 42.6 degrees at tt and 33.1 at
+  fast. Noise at tt went from 298.9 uVrms before the attempts to 274.5 with attempt 3 alone, the
+  stopband at fast from 62.9 to 74.9 dB, and the drawn D2 from 217,800 to 273,680 um2 with 20 pF
+  (265,660 um2 with 12 pF, CI run of commit 7ec4a54).
 - The ring row (movement of each FDNR node and vd 50 to 100 us after a 2 mV input step) read
   0.49 mVpp at fast before the predistortion and 1.002 mVpp after it, against 1 mVpp, on D2's
   node. A scratch run of the same deck with D2's node written out (a copy of the loop bench's

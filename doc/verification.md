@@ -32,11 +32,13 @@ the 8 cores at the time, so they are upper bounds.
 | logic (testbench and reset test in Icarus) | 2 | once |
 | flow (stock flow on sky130hd, then timing at both corners) | 110 (90 wall, 2 cores) | once |
 
-A whole `signoff run signoff/ladder.toml` in the working tree took 9 min 43 s on 8 cores. The last
-whole CI run (.ci/run on a clean clone of commit d2a1e49, 8 cores, nothing else running: unit
-tests, layout, both configurations) took 1092 s. It ended SIGNOFF PASS for signoff/fdnr.toml and
-SIGNOFF OPEN for signoff/ladder.toml, with everything that failed on the pending list and the
-four planted faults caught.
+The last whole CI run (.ci/run on a clean clone of commit 7ec4a54, 8 cores, with a `make
+ac-plot` run sharing them at low priority for its first minutes) took 26 min 56 s of wall time
+and 152 min of CPU: the spec rows of signoff/ladder.toml took 1231 s and its five planted faults
+344 s, and signoff/fdnr.toml about a minute. It ended SIGNOFF PASS for signoff/fdnr.toml and
+SIGNOFF FAIL for signoff/ladder.toml, whose only failure was that the taa_cs_length fault could not
+be counted while model_f3db gives no value at slow; that fault now stands in signoff/pending.
+The bench times in the table above were taken on an earlier revision and were not measured again.
 
 ## FDNR macromodel study
 
@@ -72,39 +74,32 @@ the final one by the loop bench on the top cell.
 ## Crossings
 
 analysis/crossings.toml holds the crossings of the specification's ranges as corners, and `make
-crossings` runs each block's shortest bench at each of them on the schematic (fdnr2 included, with
-its 6.0 pF node capacitor). The figures below are from runs of this revision's netlist, with
-120 pF on vmid and terminations of 54 and 27 pF; the five corners ran side by side, each bench in
-turn, with the same commands as `make crossings`. The taa, bias, buffer, vmid and lshift rows were
-run before the terminations changed, which none of those benches simulates.
+crossings` runs each block's shortest bench at each of them on the schematic. The figures below
+are from the same commands as `make crossings`, run on commit b3af7e7 for the taa, bias, buffer,
+vmid and lshift benches, with the five corners side by side. Those benches simulate their block
+alone, so the ladder's values do not enter them. The ac and loop benches were not run at the
+crossings on this revision: the ladder changed three times while the circuit was closed, and the
+time went to the locked corners. Their figures from the previous revision (terminations of 54
+and 27 pF, node capacitors of 4.0 to 6.1 pF) no longer describe the circuit and are dropped.
 
 | Bench, figure | slow, -40 C, low passives | fast, 85 C, high passives | fast, 85 C, 3.15 V | sf, tt passives | fs, tt passives |
 |---|---|---|---|---|---|
-| taa, smallest saturation margin (mV) | 39, below 50 | 48, below 50 | 64 | 129 | 83 |
-| taa, Ym phase at 3 kHz (mrad) | -26 | -35 | -31 | -30 | -30 |
+| taa, smallest saturation margin over mid-supply plus and minus 0.45 V (mV) | 54.6 | 196.4 | 16.9, below 50 | 33.7, below 50 | 75.4 |
+| taa, device at that margin | | | xpc1 | xpc1 | |
+| taa, Ym phase at 3 kHz (mrad) | -45 | -69 | -56 | -56 | -55 |
 | bias, output current (nA) | 90.2 | 104.5 | 117.1 | 99.4 | 99.8 |
-| bias, gm Rb NMOS / PMOS follower | 6.73 / 6.37 | 6.97 / 6.99 | 6.81 / 6.74 | 6.94 / 6.72 | 6.82 / 6.78 |
+| bias, gm Rb NMOS / PMOS follower | 6.71 / 6.35 | 7.00 / 7.01 | 6.83 / 6.75 | 6.94 / 6.72 | 6.81 / 6.78 |
 | buffer, phase margin (deg) | 69.0 | 74.8 | 69.7 | 71.1 | 72.2 |
 | vmid, output impedance at 5 kHz (kohm) | 8.9 | 20.5 | 18.5 | 14.8 | 13.7 |
-| vmid and vrf followers, phase margin (deg) | 66.9, 64.0 | 70.3, 66.8 | 69.5, 66.0 | 68.4, 65.4 | 69.3, 65.6 |
 | lshift, rise and fall delay (ns) | 1.71, 4.88 | 0.76, 3.45 | 1.29, 4.45 | 0.88, 4.20 | 1.56, 4.26 |
-| ac, trim code | 3 | 0 | 1 | 1 | 1 |
-| ac, ripple (dB) | 1.65 | 1.13 | 1.42 | 1.35 | 1.34 |
-| ac, f-3dB (Hz) | 3112 | 2554 | 2894 | 2886 | 2891 |
-| ac, stopband (dB) | 81.2 | 81.4 | 81.9 | 80.8 | 81.6 |
-| loop, FDNR margins in the ladder, D2 to D6 (deg) | 79.1, 53.7, 47.5 | 67.0, 45.8, 40.5 | 72.8, 49.7, 44.0 | 71.4, 48.2, 42.4 | 68.7, 45.6, 39.9 |
-| loop, margins in the test connection, D2 to D8 (deg) | 74.7, 48.5, 42.2, 64.6 | 63.0, 41.0, 36.0, 56.4 | 68.5, 44.7, 39.2, 60.4 | 67.1, 43.0, 37.3, 59.4 | 64.4, 40.5, 35.2, 56.8 |
-| loop, largest FDNR ring after a step (mVpp) | 0.70 | 0.47 | 0.61 | 0.49 | 0.61 |
 
-The ac and loop benches at sf used to stop on a false DC operating point (the test pin at 2.5 kV,
-out at avss, -1.1 mA into avdd), from the output buffer's Miller zero resistor. They now solve a
-state's operating point once more by source stepping where gmin stepping lands off mid-supply,
-and the sf column is complete. Where a row's figure misses at a crossing it misses at a locked
-corner too, except the TAA's saturation margin: 39 mV at slow and cold with low passives and
-48 mV at fast and hot with high passives, against the 50 mV of its own row, which is met at tt,
-slow and fast. That case stands in signoff/pending. The D2 margins here are the schematic D2's;
-the drawn D2 reads 36 to 44 degrees at the locked corners. The trim codes follow the passives as
-intended (code 3 with low passives, code 0 with high ones).
+The TAA's headroom change (the PMOS cascode bias from a copy of ib, the sinks at 0.9 of their
+degeneration) took the margin at slow and cold with low passives from 39 to 54.6 mV and kept
+fast and hot with high passives at 196 mV, but at ff, 85 C, 3.15 V and at sf the PMOS follower
+source's cascode xpc1 is the limit at the top of the range, 16.9 and 33.7 mV, where the earlier
+bias read 64 and 129 mV over the narrower plus and minus 0.40 V. That case stands in
+signoff/pending. The vmid and vrf followers' phase margins are not printed by the vmid bench at
+the crossings.
 
 The level shifter was also run at ss, -40 C, avdd 3.6 V, vddl 1.62 V (delays 1.93 and 4.44 ns) on
 the first netlist and still switched at vddl 1.10 V there, and at fs down to about 1.13 V. Those
@@ -119,13 +114,13 @@ runs used scratch copies of benches/lshift.sp.
   vmid_signal.sp, lshift.sp). The loop-gain benches (buffer, vmid, loop) measure their margins with
   measure::phase_margin, which has its own tests in tests/measure.test.
 - The TAA with PMOS loads (the quad flipped), one of the candidates for the FDNR passband.
-- The extracted D2 has no p-well to deep n-well junction on its four follower wells: Magic
-  extracts none, and the LVS of fdnr2 (signoff/fdnr.toml) refuses a junction element in its
-  schematic. The schematic D4, D6 and D8 and the taa and bias benches carry it through
-  cells/wells.spice (50 and 35 fF a TAA, fixed at the typical bias). Against 24 pF of Cs on the
-  same nodes it puts a pole near 30 MHz. With it the ac bench at tt (`signoff sim
-  signoff/ladder.toml ac --corner tt`, extracted D2) read ripple 3.31 dB, f-3dB 2887 Hz and
-  stopband 73.0 dB, against 3.31 dB, 2888 Hz and 73.0 dB in the CI run before it.
+- The loop bench at trim codes 0 and 3 at tt, and the thd, noise, loop and step benches at
+  slow and fast with the resistors' temperature coefficient (R26, planned with the four-bit
+  trim).
+- The ac and loop benches at the crossings on this revision (see Crossings).
+- An extraction of the follower wells' junctions: Magic extracts none, so they are simulated
+  from cells/wells.spice, which the top cell places beside every FDNR instance, drawn D2
+  included (R27), at the typical bias's junction capacitance.
 
 ## Numerical failures in the kit's resistor model
 
