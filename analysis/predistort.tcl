@@ -1,8 +1,7 @@
 # predistortion of the passive ladder, run from the project's root by make predistort;
 # --reuse fits again on the last runs' data, --runs DIR takes another runs folder, --units CIN
 # COUT sets the terminations' largest sizes in capacitor units for a study, --stop DB the
-# solver's least stopband, and --values PATH
-# writes the record elsewhere
+# solver's least stopband, and --values PATH writes the record elsewhere
 lappend auto_path [file join [file dirname [info script]] .. tcl]
 package require measure
 package require ladder
@@ -67,9 +66,8 @@ if {[info exists stop_arg]} {
 set f3db_window {2900.0 3100.0}
 set gain_window {-6.8 -5.2}
 set match_max 0.01
-# the terminations in whole capacitor units, inside the area that the plan gives them (today's
-# 6 and 3 units): an unbounded fit trades the passband for a cin of 70 units and an ra of 0.7
-# mohm, which is area and offset that the part cannot spend
+# the terminations in whole capacitor units, bounded: an unbounded fit on earlier arms took cin
+# to 73 units and ra to 0.73 mohm
 set units_bound [dict create cin [list 2 [lindex $units_max 0]] cout [list 1 [lindex $units_max 1]]]
 
 # lone kit devices beside the ladder: two resistor lengths, a switch and a capacitor unit
@@ -419,7 +417,6 @@ proc complex_at {vector index} {
     list [lindex [dict get $vector re] $index] [lindex [dict get $vector im] $index]
 }
 
-# the corner's solver model from its run
 # an fdnr cell's node capacitor from its netlist, 2 fF/um2
 proc node_capacitor {k} {
     set path cells/fdnr$k.spice
@@ -431,6 +428,7 @@ proc node_capacitor {k} {
     error "predistort: no node capacitor xcn in $path"
 }
 
+# the corner's solver model from its run
 proc corner_model {corner top} {
     global long_um short_um
     set folder [run_folder arms $corner]
@@ -687,7 +685,25 @@ foreach corner $corners {
     set fit_model($corner) [thinned $corner_model]
 }
 
-# the fit, from today's values; restarted from its own result until it stops improving
+# nelder-mead from x, restarted from its own result with half the steps until a round gains
+# less than 1e-4 on best, six rounds at most; returns the best x
+proc refined {x scale best label} {
+    for {set round 1} {$round <= 6} {incr round} {
+        set result [math::optimize::nelderMead cost $x -scale $scale -ftol 1e-5 -maxiter 1200]
+        set y [dict get $result y]
+        puts [format "predistort: %s %d, %.4f after %d evaluations (%s)" $label $round $y $::evaluations [dict get $result status]]
+        set improved [expr {$y < $best - 1e-4}]
+        if {$y < $best} {
+            set best $y
+            set x [dict get $result x]
+        }
+        if {!$improved} break
+        set scale [lmap s $scale {expr {$s / 2.0}}]
+    }
+    return $x
+}
+
+# the fit, from today's values
 set gain_start [dict get $bench_figures(tt) pass_db]
 set x [list]
 foreach name {rl1 rl3 rl5 rl7 rl2 rl4 rl6} {
@@ -698,18 +714,7 @@ set scale [list 0.05 0.05 0.05 0.05 0.05 0.05 0.05 0.05 0.05 0.2]
 set evaluations 0
 set best [cost {*}$x]
 puts [format "predistort: start, worst ripple with penalties %.4f" $best]
-for {set round 1} {$round <= 6} {incr round} {
-    set result [math::optimize::nelderMead cost $x -scale $scale -ftol 1e-5 -maxiter 1200]
-    set y [dict get $result y]
-    puts [format "predistort: round %d, %.4f after %d evaluations (%s)" $round $y $evaluations [dict get $result status]]
-    set improved [expr {$y < $best - 1e-4}]
-    if {$y < $best} {
-        set best $y
-        set x [dict get $result x]
-    }
-    if {!$improved} break
-    set scale [lmap s $scale {expr {$s / 2.0}}]
-}
+set x [refined $x $scale $best "round"]
 
 # then the terminations rounded to whole units, and the rest fitted again around them
 set continuous [fitted_values $x]
@@ -721,18 +726,7 @@ set x [lreplace $x 7 8]
 set scale [list 0.02 0.02 0.02 0.02 0.02 0.02 0.02 0.1]
 set best [cost {*}$x]
 puts [format "predistort: terminations at %d and %d units, %.4f" {*}$fixed_units $best]
-for {set round 1} {$round <= 6} {incr round} {
-    set result [math::optimize::nelderMead cost $x -scale $scale -ftol 1e-5 -maxiter 1200]
-    set y [dict get $result y]
-    puts [format "predistort: whole units, round %d, %.4f after %d evaluations (%s)" $round $y $evaluations [dict get $result status]]
-    set improved [expr {$y < $best - 1e-4}]
-    if {$y < $best} {
-        set best $y
-        set x [dict get $result x]
-    }
-    if {!$improved} break
-    set scale [lmap s $scale {expr {$s / 2.0}}]
-}
+set x [refined $x $scale $best "whole units, round"]
 set fitted [fitted_values $x]
 set finished [clock milliseconds]
 
