@@ -12,11 +12,12 @@ namespace eval bin {
     # each d against 4 cs^2 rf, the specification's accuracy
     variable accuracy 0.10
 
-    # largest spread of the four ratios on one die, max over min less one: 4.8 % from
-    # the fdnrs' own null errors (testmode bench at slow, 4.0 at tt, 3.2 at fast) plus
-    # 3.1 % from mismatch, the range of four at its 0.1 % point (5.31 sigma) with 0.58 %
-    # sigma a ratio once the die's common shift is removed (ten samples of the testmode
-    # bench at tt), rounded up
+    # largest spread of the four ratios on one die, max over min less one, the project's
+    # own limit. the fdnrs' own null errors spread the ratios 6.2 % at slow (6.0 at tt,
+    # 5.9 at fast; testmode bench on commit 27bb802, 10 pf on the test pin), so 8 % leaves
+    # 1.8 % for mismatch, less than its 3.1 % term (the range of four at its 0.1 % point,
+    # 5.31 sigma, with 0.58 % sigma a ratio once the die's common shift is removed): some
+    # good parts bin mismatch (prod/README.md, Limits)
     variable spread_limit 0.08
 }
 

@@ -124,7 +124,7 @@ test bin-mismatch-high {d2 high among four: d2 named} -body {
     list [dict get $result bin] [dict get $result fdnr]
 } -result {mismatch d2}
 
-test bin-spread-corners {the corner records leave 3.1 % of the limit to mismatch, slow the widest} -body {
+test bin-spread-corners {commit 197fe8b's corner records, an earlier revision: slow the widest, leaving 3.1 % of the limit to mismatch} -body {
     set spreads [lmap corner {tt slow fast} {
         dict get [bin::judge [bin::read_nulls [case nulls_$corner.txt]]] spread
     }]

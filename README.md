@@ -78,7 +78,7 @@ mismatch figures and the remaining rows.
 | Row | Limit | tt | slow | fast | Source | Bench |
 |---|---|---|---|---|---|---|
 | Passband ripple, 20 Hz to 0.9 f-3dB | at most 1.0 dB | 0.49 dB | 0.76 dB | 0.78 dB | S+E | ac |
-| f-3dB | 2.3 to 3.9 kHz | 2951 Hz | 2555 Hz | 3235 Hz | S+E | ac |
+| f-3dB | 2.3 to 3.9 kHz | 2951 Hz | 2555 Hz without the resistors' temperature coefficient; with it about 2.28 kHz, not met | 3235 Hz | S+E | ac |
 | Stopband, 1.8 f-3dB to 1 MHz | at least 70 dB | 73.6 dB | 72.5 dB | 74.1 dB | S+E | ac |
 | Deviation from the ideal ladder | at most 0.5 dB | 1.05 dB, out of reach | | | S+E | ac |
 | THD, 1 kHz, 400 mVpp | at most 1 % | 0.047 % | 0.057 % | 0.039 % | S+E | thd |
@@ -86,7 +86,7 @@ mismatch figures and the remaining rows.
 | Output offset, untrimmed | reported | -0.29 mV | -0.26 mV | -0.27 mV | S+E | thd |
 | Output noise, 20 Hz to 3 kHz | at most 400 uVrms | 133 | 107 | 170 | S+E | noise |
 | Supply power, test mode off | at most 80 uW | 70.6 uW | | | S+E | power |
-| D2 to D8 from the test-mode null | within 10 % | -6.5 to -0.9 % | -6.3 to -0.6 % | -7.3 to -1.9 % | S+E | testmode |
+| D2 to D8 from the test-mode null, 10 pF on the test pin beside the tester's current source | within 10 % | -6.5 to -0.9 % | -6.3 to -0.6 % | -7.3 to -1.9 % | S+E | testmode |
 | Output buffer phase margin | at least 50 deg | 71.7 | 79.9 | 64.6 | S | buffer |
 | vmid follower phase margin | at least 50 deg | 65.5 | 66.0 | 65.2 | S | vmid |
 | Signal on vmid, 5 kHz to 1 MHz (own row) | at most -80 dB | -83.6 | -81.0 | -82.5 | S+E | vmid_signal |
@@ -115,8 +115,13 @@ with 0 violations, 77.2 ns of setup slack and 0.10 ns of hold slack at a 100 ns 
 D2 alone (signoff/fdnr.toml, SIGNOFF PASS) is DRC and LVS clean.
 
 The open rows (signoff/pending) are D2's loop margin, which waits for its redrawn cell, the
-FDNR ring row at fast, which reads the filter's own settling, the model's f-3dB at slow, and the
-TAA's headroom at two crossings (doc/datasheet.md, Open items).
+FDNR ring row at fast, which reads the filter's own settling, the model's f-3dB at slow, the
+TAA's headroom at two crossings, and f-3dB at slow in silicon (doc/datasheet.md, Open items).
+ngspice drops the temperature coefficient of the poly resistors' body, so every bench runs them
+at their model value. The kit's model card puts them 1.120 times their 27 C value at -40 C at
+the high-resistance corner, which takes the slow corner's 2555 Hz to about 2.28 kHz, below the
+2.3 kHz limit. Code 0 is the lowest code; the fix is a planned four-bit trim (doc/design_review.rst,
+R26).
 
 ## Sign-off and commands
 

@@ -67,6 +67,7 @@ The sequencer's ports are listed under Test mode.
 | Input, 1 kHz | | | 400 | mVpp |
 | Source resistance | | 1 | | kohm |
 | Load on out | | 5 | | pF |
+| Load on test, test mode, beside the tester's current source | | 10 | | pF |
 | Sequencer tick | | 1.024 | | kHz |
 
 The input must be biased at vmid. The test bench drives it from a source whose DC level follows
@@ -86,7 +87,7 @@ the offset). Rows marked "not met" are open and are listed under Open items.
 | Parameter | Condition | Limit | tt | slow | fast | Mismatch | Source | Bench |
 |---|---|---|---|---|---|---|---|---|
 | Passband ripple | 20 Hz to 0.9 f-3dB, peak to valley | at most 1.0 dB | 0.49 dB | 0.76 dB | 0.78 dB | 0.46 to 0.52 dB | S+E | ac |
-| f-3dB | at the trim code | 2.3 to 3.9 kHz | 2951 Hz | 2555 Hz | 3235 Hz | 2946 to 2955 Hz | S+E | ac |
+| f-3dB | at the trim code | 2.3 to 3.9 kHz | 2951 Hz | 2555 Hz without the resistors' temperature coefficient; with it about 2.28 kHz, not met | 3235 Hz | 2946 to 2955 Hz | S+E | ac |
 | Stopband attenuation | 1.8 f-3dB to 1 MHz, below the passband gain | at least 70 dB | 73.6 dB | 72.5 dB | 74.1 dB | 73.2 to 73.6 dB | S+E | ac |
 | Stopband attenuation, stretch | | at least 90 dB | 73.6 dB, not met | | | | S+E | ac |
 | Deviation from the ideal ladder | passband, largest | at most 0.5 dB | 1.05 dB, out of reach | | | | S+E | ac |
@@ -96,11 +97,11 @@ the offset). Rows marked "not met" are open and are listed under Open items.
 | Output offset, untrimmed | | reported | -0.29 mV | -0.26 mV | -0.27 mV | -61 to +64 mV (mean and 3 sigma) | S+E | thd |
 | Output noise | 20 Hz to 3 kHz, .noise | at most 400 uVrms | 133 uVrms | 107 uVrms | 170 uVrms | | S+E | noise |
 | Supply power | test mode off | at most 80 uW | 70.6 uW | | | | S+E | power |
-| D2 from its null | against 4 Cs^2 RF | within 10 % | -3.4 % | -2.3 % | -4.9 % | | S+E | testmode |
-| D4 from its null | | within 10 % | -0.9 % | -0.6 % | -1.9 % | | S+E | testmode |
-| D6 from its null | | within 10 % | -3.0 % | -2.7 % | -3.9 % | | S+E | testmode |
-| D8 from its null | | within 10 % | -6.5 % | -6.3 % | -7.3 % | | S+E | testmode |
-| Largest D error | four FDNRs | within 10 % | | | | 5.4 to 7.4 % | S+E | testmode |
+| D2 from its null | against 4 Cs^2 RF, 10 pF on the test pin beside the tester's current source | within 10 % | -3.4 % | -2.3 % | -4.9 % | | S+E | testmode |
+| D4 from its null | as D2, 10 pF on the test pin | within 10 % | -0.9 % | -0.6 % | -1.9 % | | S+E | testmode |
+| D6 from its null | as D2, 10 pF on the test pin | within 10 % | -3.0 % | -2.7 % | -3.9 % | | S+E | testmode |
+| D8 from its null | as D2, 10 pF on the test pin | within 10 % | -6.5 % | -6.3 % | -7.3 % | | S+E | testmode |
+| Largest D error | four FDNRs, 10 pF on the test pin | within 10 % | | | | 5.4 to 7.4 % | S+E | testmode |
 | Output buffer phase margin | 5 pF load | at least 50 deg | 71.7 | 79.9 | 64.6 | | S | buffer |
 | vmid follower phase margin | ladder load | at least 50 deg | 65.5 | 66.0 | 65.2 | | S | vmid |
 | Signal on vmid | 5 kHz to 1 MHz, relative to the input | at most -80 dB | -83.6 dB | -81.0 dB | -82.5 dB | | S+E | vmid_signal |
@@ -161,8 +162,9 @@ f-3dB scales as 1/(R C), and the kit's corners move R C further than the specifi
 
 The code is picked from the four test-mode nulls at code 1. The mean ratio of measured to nominal
 f0 is the resistor scale that restores the ladder, and the code whose scale is nearest on a log
-axis is chosen (tcl/trim.tcl). The nominal nulls are 1515.8, 1500.2, 1426.2 and 1664.0 Hz, the
-testmode bench's figures at tt. The ac bench picks its code by the same rule in its own run, and
+axis is chosen (tcl/trim.tcl). Each nominal null follows from the FDNR's nominal D and the
+4 Mohm Rtest (trim::nominal_d and trim::nominal_f0 in tcl/trim.tcl): 1521.6, 1485.2, 1404.1 and
+1656.8 Hz for D2, D4, D6 and D8. The ac bench picks its code by the same rule in its own run, and
 production does the same in prod/bin.tcl.
 
 ## Test mode
@@ -173,6 +175,11 @@ current at the test pin and finds the voltage null at f0, which gives
 D = 1/((2 pi f0)^2 Rtest). The null falls near 1.5 kHz. At 4 Mohm the FDNR's node capacitor, which
 sits beside it at the null, and the lead-lag ahead of TAA2 move the measured D by -0.6 to -7.3 %
 at the three corners; 12 pF is the most node capacitance that keeps D inside 10 %. The filter input must stay quiet during the test.
+
+The D figures under Characteristics and the production bins hold with 10 pF on the test pin
+beside the tester's high-impedance current source, the load that the testmode bench puts there.
+The null moves with the load on the pin, so the tester is to present 10 pF. No other load was
+run.
 
 The sequencer (rtl/sequencer.sv) runs on a 1.024 kHz tick.
 
@@ -202,8 +209,9 @@ shows each FDNR at the test pin in order.
 ## Production procedure
 
 Each part is tested at trim code 1. The sequencer selects D2 to D8 in turn, and the tester finds
-each FDNR's null. prod/bin.tcl turns the four nulls into D, compares each with its nominal value,
-bins the part and, for a part that passes, prints its trim code.
+each FDNR's null with 10 pF on the test pin (Test mode). prod/bin.tcl turns the four nulls into
+D, compares each with its nominal value, bins the part and, for a part that passes, prints its
+trim code.
 
 | Bin | Condition | ftrim |
 |---|---|---|
@@ -213,8 +221,10 @@ bins the part and, for a part that passes, prints its trim code.
 | mismatch | the spread exceeds 8 % | none |
 
 The window is the kit's R C corners on Cs^2 RF Rtest, widened by the 10 % allowed between each D
-and 4 Cs^2 RF. The spread is the largest ratio over the smallest, less one. prod/README.md gives
-the record format and how the limits were set.
+and 4 Cs^2 RF. The spread is the largest ratio over the smallest, less one. The FDNRs' own null
+errors spread the four ratios 5.9 to 6.2 % at the three corners with no mismatch, so the 8 % limit
+leaves less than the 3.1 % that mismatch needs and some good parts bin mismatch. prod/README.md
+gives the record format, the ratios and how the limits were set.
 
 ## Layout
 
@@ -229,18 +239,22 @@ of the schematic D2. It measures 265,660 um2 (CI run of commit 7ec4a54), of whic
 
 ## Open items
 
-These rows are not met. Each stands in signoff/pending with its best figure, and is run and
-printed on every CI run.
+These rows are not met. Each stands in signoff/pending with its best figure, which every CI run
+prints. CI runs the benches behind each row but two: f-3dB at slow in silicon, which the benches
+cannot show because ngspice drops the resistors' temperature coefficient, and the TAA margin at
+the crossings (make crossings).
 
 | Row | Limit | Best figure | Cause |
 |---|---|---|---|
 | FDNR D2 loop margin, ladder and test connection | at least 45 deg | 44.5 and 42.6 deg at tt, 34.7 and 33.1 at fast, 52.3 and 50.0 at slow | the drawn D2's wiring puts a pole near 200 kHz in its loop. 20 pF at its node held 47.5 deg at fast but pulled the test-mode null 14 to 16 %, so D2 keeps 12 pF until the redrawn cell (doc/failures.md) |
 | FDNR ring after a ladder step | at most 1 mVpp | 0.999 at tt, 1.088 at fast | a drift of the filter's own step response at D2's node through the predistorted ladder's bleed path (about 0.3 ms), not a loop's ring (doc/failures.md) |
+| f-3dB at slow in silicon | 2.3 to 3.9 kHz | about 2.28 kHz: 2555 Hz (ac bench, CI run of commit 7ec4a54) over 1.120 | ngspice drops the temperature coefficient of res_xhigh_po's body, so every bench runs the poly resistors at their model value. The kit's model card at the high-resistance corner (tc1 -1.62e-3/K, tc2 2.7e-6/K^2) puts them 1.120 times their 27 C value at -40 C, and f-3dB scales as 1/(R C). Code 0 is already the lowest code, so no code brings it back. Fix planned: a four-bit trim (R26) |
 | Model f-3dB against transistors at slow | within 3 % | not measured at slow; +0.95 % at tt, +1.03 % at fast | the model bench's own check on ym's fitted phase at 2 kHz stops at -3.02 mrad against 3 |
 | Deviation from the ideal ladder | at most 0.5 dB | 1.05 dB at tt | out of reach after three recorded attempts (doc/attempts/ideal_match-1.md to -3.md); the ladder is fitted to the real FDNRs, with unequal terminations |
 | TAA saturation margin at two crossings | at least 50 mV (own row) | 16.9 mV at ff, 85 C, 3.15 V; 33.7 mV at sf | xpc1 at the top of the plus and minus 0.45 V range; met at the locked corners (doc/verification.md) |
 | Stopband, stretch | at least 90 dB | about 73 dB | printed, gates nothing; the first lobe above the band edge and a rise to about -80 dB near 150 kHz |
 
-Not covered: f-3dB over temperature, since ngspice drops the resistors' temperature coefficient
-under the corners' models (R26, planned with a four-bit trim), D4, D6 and D8 as drawn cells, and
-noise in transient, since ngspice's devices are silent there.
+f-3dB is not met at slow in silicon: with the resistors' temperature coefficient, which ngspice
+drops under the corners' models, the slow corner comes to about 2.28 kHz against 2.3 kHz (row
+above, R26). Its fix is the planned four-bit trim. Not covered: D4, D6 and D8 as drawn cells, and noise
+in transient, since ngspice's devices are silent there.

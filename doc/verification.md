@@ -114,9 +114,12 @@ runs used scratch copies of benches/lshift.sp.
   vmid_signal.sp, lshift.sp). The loop-gain benches (buffer, vmid, loop) measure their margins with
   measure::phase_margin, which has its own tests in tests/measure.test.
 - The TAA with PMOS loads (the quad flipped), one of the candidates for the FDNR passband.
-- The loop bench at trim codes 0 and 3 at tt, and the thd, noise, loop and step benches at
+- The loop bench at trim codes 0 and 3 at tt, and the ac, thd, noise, loop and step benches at
   slow and fast with the resistors' temperature coefficient (R26, planned with the four-bit
-  trim).
+  trim). The slow corner's f-3dB with it, about 2.28 kHz, is arithmetic on the ac bench's
+  2555 Hz, not a run (doc/datasheet.md, Open items).
+- The testmode bench with any load on the test pin but its 10 pF beside the tester's current
+  source; the D figures and the production bins are stated for that load.
 - The ac and loop benches at the crossings on this revision (see Crossings).
 - An extraction of the follower wells' junctions: Magic extracts none, so they are simulated
   from cells/wells.spice, which the top cell places beside every FDNR instance, drawn D2
