@@ -120,8 +120,8 @@ TAA's headroom at two crossings, and f-3dB at slow in silicon (doc/datasheet.md,
 ngspice drops the temperature coefficient of the poly resistors' body, so every bench runs them
 at their model value. The kit's model card puts them 1.120 times their 27 C value at -40 C at
 the high-resistance corner, which takes the slow corner's 2555 Hz to about 2.28 kHz, below the
-2.3 kHz limit. Code 0 is the lowest code; the fix is a planned four-bit trim (doc/design_review.rst,
-R26).
+2.3 kHz limit. Code 0 is the lowest code; the fix is a planned four-bit trim
+(doc/design_review.rst, R26).
 
 ## Sign-off and commands
 

@@ -254,7 +254,6 @@ the crossings (make crossings).
 | TAA saturation margin at two crossings | at least 50 mV (own row) | 16.9 mV at ff, 85 C, 3.15 V; 33.7 mV at sf | xpc1 at the top of the plus and minus 0.45 V range; met at the locked corners (doc/verification.md) |
 | Stopband, stretch | at least 90 dB | about 73 dB | printed, gates nothing; the first lobe above the band edge and a rise to about -80 dB near 150 kHz |
 
-f-3dB is not met at slow in silicon: with the resistors' temperature coefficient, which ngspice
-drops under the corners' models, the slow corner comes to about 2.28 kHz against 2.3 kHz (row
-above, R26). Its fix is the planned four-bit trim. Not covered: D4, D6 and D8 as drawn cells, and noise
-in transient, since ngspice's devices are silent there.
+f-3dB is not met at slow in silicon (row above); its fix is the planned four-bit trim (R26).
+Not covered: D4, D6 and D8 as drawn cells, and noise in transient, since ngspice's devices are
+silent there.

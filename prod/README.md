@@ -2,9 +2,9 @@
 
 Each part is tested at trim code 1. The sequencer selects D2, D4, D6 and D8 in turn, and the
 tester finds each FDNR's series null f0 at the test pin, which it loads with 10 pF beside its
-current source (Limits). `prod/bin.tcl` turns the four nulls into
-D = 1/((2 pi f0)^2 Rtest), compares each D with its nominal 4 Cs^2 Rt, bins the part and, for a
-part that passes, picks the frequency trim code.
+current source (Limits). `prod/bin.tcl` turns the four nulls into D = 1/((2 pi f0)^2 Rtest),
+compares each D with its nominal 4 Cs^2 Rt, bins the part and, for a part that passes, picks the
+frequency trim code.
 
 ```
 tclsh prod/bin.tcl nulls.txt
@@ -57,8 +57,9 @@ removed, because the spread does not see that shift; the range of four such valu
 5.31 sigma (3.1 %) in all but 0.1 % of parts. The 0.58 % comes from ten samples of the testmode
 bench at tt on commit 197fe8b. This revision's ten samples below give 0.51 % (each sample's four
 log ratios less their mean, against the same for the run without mismatch, over 30 degrees of
-freedom), which ten samples cannot tell apart from 0.58 %, and the larger is kept. The 8 % limit therefore leaves 1.8 to 2.1 % for mismatch, less than the
-3.1 % term, so some good parts bin mismatch.
+freedom), which ten samples cannot tell apart from 0.58 %, and the larger is kept. The 8 % limit
+therefore leaves 1.8 to 2.1 % for mismatch, less than the 3.1 % term, so some good parts bin
+mismatch.
 
 The figures below come from the testmode bench with D2 from its extracted layout and the other
 FDNRs and the mux from their schematics, run on commit 27bb802 (the circuit of the datasheet's
